@@ -1,13 +1,15 @@
 * Calibration logic for the benches: cunis_cal in Icarus through d_cosim.
 * Bridge delays, edges and levels are given explicitly, because XSPICE otherwise adds 1 ns to each.
 
-.subckt cunis_logic vdd vss clk rst_n comp_out trim5 trim4 trim3 trim2 trim1 trim0 cal_en out_rst comp_clk cal_done
+.subckt cunis_logic vdd vss clk rst_n comp_out trim_load trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
++ trim5 trim4 trim3 trim2 trim1 trim0 cal_en out_rst comp_clk cal_done
 
 * INTO THE LOGIC
-ain [comp_out rst_n clk] [d_comp d_rst d_clk] logic_in
+ain [trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_load comp_out rst_n clk]
++ [d_tin5 d_tin4 d_tin3 d_tin2 d_tin1 d_tin0 d_load d_comp d_rst d_clk] logic_in
 
 * SEQUENCER
-acal [d_comp d_rst d_clk]
+acal [d_tin5 d_tin4 d_tin3 d_tin2 d_tin1 d_tin0 d_load d_comp d_rst d_clk]
 + [d_done d_cclk d_orst d_en d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] logic_cosim
 
 * OUT OF THE LOGIC

@@ -1,11 +1,13 @@
 // Successive-approximation offset trim sequencer for the CUNIS channel.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps  // no finer than the co-simulation shell
 
 module cunis_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       comp_out,
+  input  logic       trim_load,
+  input  logic [5:0] trim_in,
   output logic [5:0] trim,
   output logic       cal_en,
   output logic       out_rst,
@@ -19,6 +21,21 @@ module cunis_cal (
   localparam logic [3:0] LastIntegrate = 4'd8;
   localparam logic [3:0] Compare = 4'd9;
 
+  // RESET SYNCHRONISER
+  logic rst_meta;
+  logic rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta   <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta   <= 1'b1;
+      rst_sync_n <= rst_meta;
+    end
+  end
+
+  // SEQUENCER
   state_t     state;
   logic [3:0] phase;  // cycle within a start or a bit trial
   logic [5:0] probe;  // one-hot trial bit
@@ -27,8 +44,8 @@ module cunis_cal (
 
   assign decided = comp_out ? (trim & ~probe) : trim;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       state    <= START;
       phase    <= '0;
       probe    <= 6'b100000;
@@ -41,14 +58,20 @@ module cunis_cal (
       case (state)
 
         // START
+        // A stored code goes straight to the release cycle, with the tie left open.
         START: begin
           phase <= phase + 4'd1;
-          if (phase == LastStart - 4'd1)
-            cal_en <= 1'b1;
-          if (phase == LastStart) begin
-            state   <= SEARCH;
-            phase   <= '0;
-            out_rst <= 1'b1;
+          if (phase == '0 && trim_load) begin
+            trim  <= trim_in;
+            state <= FLUSH;
+          end else begin
+            if (phase == LastStart - 4'd1)
+              cal_en <= 1'b1;
+            if (phase == LastStart) begin
+              state   <= SEARCH;
+              phase   <= '0;
+              out_rst <= 1'b1;
+            end
           end
         end
 
