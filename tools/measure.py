@@ -263,11 +263,38 @@ def settle(data):
             "phase_step_mv": (_value_at(time, output, stop) - _value_at(time, output, start)) * 1e3}
 
 
+def drift(data):
+    """Offset after a temperature change, read as the offset bench reads it, in the run that restores the code.
+
+    The code found at the other temperature comes in as the column held_code. That run must start its
+    logic afresh, so cal_done must be low at reset release, and the code on the trim pins at the end
+    must be the one held.
+    """
+    level, _ = _clock(data)
+    time = data["time"]
+    release = first_after(crossings(time, data["rst_n"], level), 0, "reset release")
+    done_at_release = _value_at(time, data["cal_done"], release)
+    if done_at_release > level:
+        raise MeasureError(f"cal_done is {done_at_release:.3g} V at reset release, so the logic did not restart")
+    codes = set(data["held_code"])
+    code = codes.pop() if len(codes) == 1 else None
+    if code not in range(64):
+        raise MeasureError("held_code must be one whole code from 0 to 63")
+    found = offset(data)
+    if found.get("trim_code") != code:
+        raise MeasureError(f"the trim pins end at code {found.get('trim_code')}, not at the held code {code:.0f}")
+    return {"offset_mv": found["offset_mv"], "offset_signed_mv": found["offset_signed_mv"],
+            "offset_pretrim_mv": found["offset_pretrim_mv"], "code": int(code),
+            "done_at_release_v": done_at_release, "load_cycles": found["cal_cycles"]}
+
+
 BENCHES = {
     "channel": (channel, ["clk", "vsource", "vout", "vref"]),
     "offset": (offset, ["clk", "vout", "vref", "rst_n", "cal_done"]),
     "gain": (gain, ["clk", "vsource", "vout", "vref"]),
     "settle": (settle, ["phi1", "phi2", "vsource", "vout", "vref"]),
+    "drift": (drift, ["clk", "vout", "vref", "rst_n", "cal_done", "held_code",
+                      "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]),
 }
 
 
