@@ -10,8 +10,7 @@ CUNIS drift: calibrate at one temperature, then restore the code at the other an
 * Cold to hot; reverse=1 calibrates hot and reads cold
 .param reverse=0
 .param release=2.06u
-.csparam cal_temp={-40 + 125*reverse}
-.csparam read_temp={85 - 125*reverse}
+.csparam reverse={reverse}
 
 * INPUT AT THE REFERENCE
 vsource vsource 0 {vref_level}
@@ -28,8 +27,13 @@ dtherm therm 0 thermometer
 set wr_singlescale
 set wr_vecnames
 
+let cal_temp = -40 + 125*reverse
+let read_temp = 85 - 125*reverse
+set cal_temp = "$&cal_temp"
+set read_temp = "$&read_temp"
+
 * CALIBRATE
-option temp=$&cal_temp
+option temp=$cal_temp
 tran 0.5n 8.9u 0 1n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
@@ -38,7 +42,7 @@ meas tran cal_done_at when v(cal_done)=$&half rise=1
 let cal_cycles = (cal_done_at - 2.06u)/100n
 let code = floor((32*v(trim5)[last] + 16*v(trim4)[last] + 8*v(trim3)[last] + 4*v(trim2)[last] + 2*v(trim1)[last] + v(trim0)[last])/v(vdd)[last] + 0.5)
 set held = "$&code"
-echo "cal_temp = $&cal_temp"
+echo "cal_temp = $cal_temp"
 echo "cal_cycles = $&cal_cycles"
 echo "cal_code = $held"
 
@@ -49,10 +53,10 @@ alterparam load_trim=1
 alterparam stored_code=$held
 alterparam release=3.06u
 reset
-option temp=$&read_temp
+option temp=$read_temp
 tran 0.5n 5.1u 0 1n
 meas tran therm_read_v find v(therm) at=1.5u
-echo "read_temp = $&read_temp"
+echo "read_temp = $read_temp"
 let held_code = 0*time + $held
 wrdata drift.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) held_code
 quit
