@@ -34,13 +34,14 @@ sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)
 	$(PYTHON) tools/plot_channel.py $$(find $(SIM_OUT) -name channel.dat | head -n 1) doc/plots/channel.png
 
-# Both directions of the drift bench over the mismatch run, outside CI
+# Both directions of the drift bench over the mismatch run, outside CI. A missed row still
+# leaves its figures, so both directions always run.
 DRIFT_SAMPLES ?= 20
 
 drift: build
 	mkdir -p build/drift
-	signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --out build/drift/cold_to_hot > build/drift/cold_to_hot.log
-	signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --at reverse=1 --out build/drift/hot_to_cold > build/drift/hot_to_cold.log
+	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --out build/drift/cold_to_hot > build/drift/cold_to_hot.log
+	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --at reverse=1 --out build/drift/hot_to_cold > build/drift/hot_to_cold.log
 	cat build/drift/cold_to_hot/spec/table.md build/drift/hot_to_cold/spec/table.md > build/drift/figures.md
 
 unit:
