@@ -94,6 +94,12 @@ let tie_current = (v(sum) - v(sum_drive))/100
 meas tran q_sum integ tie_current from=375n to=475n
 let q_sum_fc = q_sum*1e15
 echo "q_sum_fc = $&q_sum_fc"
+
+* Charge that the opening phi2 gates leave on sum and that stays there through phi1. It returns
+* when phi2 closes again, so it nets out of q_sum, but the output carries it while it holds.
+meas tran q_hold integ tie_current from=345n to=400n
+let q_hold_fc = q_hold*1e15
+echo "q_hold_fc = $&q_hold_fc"
 quit
 .endc
 

@@ -1,7 +1,7 @@
-CUNIS loop: phase margin of the OTA loop in the integrating phase, switch and capacitor loading
+CUNIS loop: phase margin of the OTA loop in both phases, switch and capacitor loading
 
 .param vref_level=0.9 vin_level=0.9
-.param volt_inject=1 curr_inject=0
+.param volt_inject=1 curr_inject=0 holding=0
 
 * SUPPLY, BIAS AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -14,15 +14,16 @@ vin_source vin_drive 0 {vin_level}
 rsource vin_drive vin 1k
 csource vin 0 2p
 
-* STATIC PHASES, INTEGRATING
-vphi1 phi1 0 0
-vphi1b phi1b 0 {vdd}
-vphi1d phi1d 0 0
-vphi1db phi1db 0 {vdd}
-vphi2 phi2 0 {vdd}
-vphi2b phi2b 0 0
-vphi2d phi2d 0 {vdd}
-vphi2db phi2db 0 0
+* STATIC PHASES
+* Integrating (phi2) first, then holding (phi1) with holding=1, where C2 alone closes the loop.
+vphi1 phi1 0 {vdd*holding}
+vphi1b phi1b 0 {vdd*(1-holding)}
+vphi1d phi1d 0 {vdd*holding}
+vphi1db phi1db 0 {vdd*(1-holding)}
+vphi2 phi2 0 {vdd*(1-holding)}
+vphi2b phi2b 0 {vdd*holding}
+vphi2d phi2d 0 {vdd*(1-holding)}
+vphi2db phi2db 0 {vdd*holding}
 vcal cal_en 0 0
 vreset out_rst 0 0
 
@@ -71,6 +72,29 @@ let ugf_mhz = unity_hz/1e6
 let pm_deg = 180 + unity_deg
 meas ac low_gain_db find loop_db at=10k
 print ugf_mhz pm_deg
+
+* HOLDING PHASE
+alterparam holding=1
+alterparam volt_inject=1
+alterparam curr_inject=0
+reset
+ac dec 40 10k 1g
+let tv_phi1 = -v(sum_net)/v(sum_ota)
+
+alterparam volt_inject=0
+alterparam curr_inject=1
+reset
+ac dec 40 10k 1g
+let ti_phi1 = i(vinject)/(1 - i(vinject))
+
+let loop_phi1 = (ac3.tv_phi1*ti_phi1 - 1)/(ac3.tv_phi1 + ti_phi1 + 2)
+let loop_phi1_db = db(loop_phi1)
+let loop_phi1_deg = 180/pi*cph(loop_phi1)
+meas ac unity_phi1_hz when loop_phi1_db=0
+meas ac unity_phi1_deg find loop_phi1_deg when loop_phi1_db=0
+let ugf_phi1_mhz = unity_phi1_hz/1e6
+let pm_phi1_deg = 180 + unity_phi1_deg
+print ugf_phi1_mhz pm_phi1_deg
 .endc
 
 .end

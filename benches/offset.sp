@@ -7,14 +7,14 @@ CUNIS offset: uncalibrated, then calibrated, with the input at the reference
 * INPUT AT THE REFERENCE
 vsource vsource 0 {vref_level}
 
-.save v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) v(out_rst) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .tran 0.5n {stop_time} 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata offset.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata offset.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) v(out_rst) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc
 

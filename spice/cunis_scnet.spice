@@ -27,6 +27,12 @@ xc2_12 sum out sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 xc2_13 sum out sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 xc2_14 sum out sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 
+* OUTPUT LOAD
+* Two units from out to vss slow the holding phase, where C2 alone closes the loop, to 65 degrees
+* of margin. They cost the integrating phase less, since its load is already 2.3 pF.
+xc_load_0 out vss sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
+xc_load_1 out vss sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
+
 * BOTTOM-PLATE ESTIMATES
 * The MIM model has no plate-to-substrate capacitance, so 8 fF is added under every unit. The met3
 * plate is about 13.4 um square (180 um2 at 12.37 aF/um2 and 54 um of edge at 40.99 aF/um in the
@@ -60,41 +66,52 @@ cw_cal_en_b cal_en_b vss 5f
 cw_out_rst_b out_rst_b vss 3f
 
 * TOP-PLATE SWITCHES
-* These four gates are identical, so the charge that the phi1 gate leaves on a top plate cancels
-* the charge that the phi2 gate takes from it. The PMOS carries the gate at ss and -40 C, where the
-* NMOS is off at 0.9 V, and the NMOS width is then set to cancel the PMOS channel charge at tt.
-xn_c1_ref c1_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 12 um cancels the PMOS charge at tt
-xp_c1_ref c1_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 24 um for 0.95 kOhm at ss, -40 C
-xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xn_c1_ref
-xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xp_c1_ref
-xn_c3_ref c3_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xn_c1_ref
-xp_c3_ref c3_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xp_c1_ref
-xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xn_c1_ref
-xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; matches xp_c1_ref
+* The phi1 gates match the phi2 gates, so that the charge the phi1 gate leaves on a top plate
+* cancels what the phi2 gate takes from it. The NMOS is sized against the PMOS for the least net
+* charge on sum a cycle across the corners (clockgen bench, q_sum_fc), and the gates are as narrow
+* as phi2 settling at ss allows.
+xn_c1_ref c1_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
+xp_c1_ref c1_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
+xn_c3_ref c3_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
+xp_c3_ref c3_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
+xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, balances the PMOS charge at 0.9 V
+xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, about 1.9 kOhm at ss and -40 C
+xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, balances the PMOS charge at 0.9 V
+xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, about 1.9 kOhm at ss and -40 C
+
+* SUM-SIDE DUMMIES
+* Half-size devices shorted on sum and switched on the opposite edge take back the half of each
+* channel and the overlap charge that the opening gate leaves on sum, so that phi1 holds no step.
+* Each device type has its own dummy, so the cancellation holds whichever type is fast.
+xn_c1_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xn_c1_sum
+xp_c1_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c1_sum
+xn_c3_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xn_c3_sum
+xp_c3_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c3_sum
 
 * BOTTOM-PLATE SWITCHES
 xn_c1_in c1_bottom phi1d vin vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries vin at 0.7 V
-xp_c1_in c1_bottom phi1db vin vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries vin from 0.9 to 1.1 V
+xp_c1_in c1_bottom phi1db vin vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries vin from 0.9 to 1.1 V
 xn_c1_dump c1_bottom phi2d vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; helps at tt and ff
-xp_c1_dump c1_bottom phi2db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 1.0 kOhm at ss, -40 C, in series with C1 while integrating
+xp_c1_dump c1_bottom phi2db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 1.0 kOhm at ss, -40 C, in series with C1 while integrating
 xn_c3_ref_bottom c3_bottom phi1d vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as the C1 dump gate
-xp_c3_ref_bottom c3_bottom phi1db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as the C1 dump gate
+xp_c3_ref_bottom c3_bottom phi1db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as the C1 dump gate
 xn_c3_out c3_bottom phi2d out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries out at 0.6 V
-xp_c3_out c3_bottom phi2db out vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries out from 0.9 to 1.2 V
+xp_c3_out c3_bottom phi2db out vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries out from 0.9 to 1.2 V
 
 * CALIBRATION TIE
-* The tie must stay at 100 Ohm or less at ss and -40 C, where only the PMOS conducts at 0.9 V.
+* The search needs only gm R_tie of 0.35 or less, so the tie is kept narrow to leave little
+* charge on C2 as it opens and little diffusion on sum.
 * Diffusions are shared between fingers, so each finger carries half a drain and half a source.
-xn_tie sum cal_en vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=8 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; lowers the tie at tt and ff
-xp_tie sum cal_en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=54 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; 324 um for 77 Ohm at ss, -40 C
+xn_tie sum cal_en vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=3 mult=3 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; lowers the tie at tt and ff
+xp_tie sum cal_en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=18 mult=18 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; 108 um for about 230 Ohm at ss, -40 C
 
 * OUTPUT RESET
-xn_out_rst out out_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=6 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; same ratio as the top-plate gates for low injection
-xp_out_rst out out_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; 330 Ohm at ss, -40 C, within 1 mV at 3 uA
+xn_out_rst out out_rst vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=6 mult=6 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; same ratio as the top-plate gates for low injection
+xp_out_rst out out_rst_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=12 mult=12 ad=0.87 as=0.87 pd=6.29 ps=6.29  ; 330 Ohm at ss, -40 C, within 1 mV at 3 uA
 
 * CONTROL INVERTERS
-xn_cal_en_b cal_en_b cal_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; static, drives about 1.1 pF of tie gate
-xp_cal_en_b cal_en_b cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; static, drives about 1.1 pF of tie gate
+xn_cal_en_b cal_en_b cal_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; static, drives about 0.4 pF of tie gate
+xp_cal_en_b cal_en_b cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; static, drives about 0.4 pF of tie gate
 xn_out_rst_b out_rst_b out_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives about 0.25 pF of reset PMOS gate
 xp_out_rst_b out_rst_b out_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; drives about 0.25 pF of reset PMOS gate
 

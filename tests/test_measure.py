@@ -153,15 +153,61 @@ def test_gain_is_the_same_for_a_falling_step(tmp_path):
         assert figures["dc_gain"] == pytest.approx(1.49, rel=1e-4)
 
 
-def test_offset_keeps_its_sign_and_refers_to_the_input(tmp_path):
-    release, done = 3.0125e-6, 9.4125e-6
+# CALIBRATION AGAINST FILTER MODE
+
+OFFSET_COLUMNS = ["clk", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *measure.TRIM_BITS]
+
+
+def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
+    """A channel that searches from code 32 and then filters at the code it keeps.
+
+    The search ramp changes by ramp_per_code a period per code (V). The filter reads
+    step_mv x (code - null + 1/2) + unseen_mv at the input.
+    """
+    release, first_trial = 3.0025e-6, 3.2025e-6
     time = sampled(120)
-    pre, post = 6e-3, -0.9e-3
+
+    def ramp(code):
+        return ramp_per_code * (code - null) / PERIOD
+
+    def filter_mv(code):
+        return step_mv * (code - null + 0.5) + unseen_mv
+
+    codes, trim, probe = [], 32, 32
+    for _ in range(6):
+        codes.append(trim)
+        keep = ramp(trim) < 0
+        trim = trim if keep else trim & ~probe
+        probe >>= 1
+        trim |= probe
+    kept = trim
+    # the last reset pulse empties C2 before cal_done
+    done = first_trial + 61 * PERIOD + 1e-9
+    pre, post = GAIN * filter_mv(32) * 1e-3, GAIN * filter_mv(kept) * 1e-3
+
+    def trial(moment):
+        index = int((moment - first_trial) // (10 * PERIOD))
+        return index, moment - first_trial - 10 * PERIOD * index
+
+    def code(moment):
+        if moment < first_trial:
+            return 32
+        if moment >= done:
+            return kept
+        return (codes + [kept])[trial(moment)[0]]
+
+    def reset(moment):
+        return first_trial <= moment < done and trial(moment)[1] < PERIOD
 
     def output(moment):
-        if moment < done:
+        if moment < release:
             return first_order(pre, 0.02, 15 / 17, 0.5025e-6, moment)
-        return first_order(post, 4e-3, 15 / 17, done, moment)
+        if moment >= done:
+            return first_order(post, 4e-3, 15 / 17, done, moment)
+        if moment < first_trial or reset(moment):
+            return 0.0
+        index, since = trial(moment)
+        return max(-0.45, min(0.45, 2e-3 + ramp(codes[index]) * (since - PERIOD)))
 
     data = {
         "time": time,
@@ -170,12 +216,84 @@ def test_offset_keeps_its_sign_and_refers_to_the_input(tmp_path):
         "vref": [VREF] * len(time),
         "rst_n": [VDD if moment > release else 0 for moment in time],
         "cal_done": [VDD if moment > done else 0 for moment in time],
+        "cal_en": [VDD if release + 2 * PERIOD < moment < done else 0 for moment in time],
+        "out_rst": [VDD if reset(moment) else 0 for moment in time],
     }
-    figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), ["clk", "vout", "vref", "rst_n", "cal_done"]))
-    assert figures["offset_pretrim_signed_mv"] == pytest.approx(pre / 1.5 * 1e3, rel=1e-3)
-    assert figures["offset_signed_mv"] == pytest.approx(post / 1.5 * 1e3, rel=1e-3)
-    assert figures["offset_mv"] == pytest.approx(0.6, rel=1e-3)
-    assert figures["cal_cycles"] == pytest.approx(64, abs=0.01)
+    for place, name in enumerate(measure.TRIM_BITS):
+        data[name] = [VDD if code(moment) >> (5 - place) & 1 else 0 for moment in time]
+    return data, codes, kept
+
+
+GAIN = 1.5
+
+
+def test_search_ramps_follow_the_trial_codes(tmp_path):
+    data, codes, kept = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3)
+    loaded = measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS)
+    level, edges = measure._clock(loaded)
+    trials = measure.search_ramps(loaded, level, edges, 3.0e-6, 9.3e-6)
+    assert [code for code, _ in trials] == codes == [32, 16, 24, 20, 22, 21]
+    assert [slope * PERIOD for _, slope in trials] == pytest.approx([5e-3 * (code - 20.3) for code in codes], rel=1e-3)
+    assert kept == 20
+
+
+def test_unseen_offset_is_what_calibration_did_not_expect(tmp_path):
+    data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3)
+    figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+    assert figures["trim_code"] == 20
+    assert figures["cal_null_code"] == pytest.approx(20.3, abs=1e-3)
+    assert figures["step_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["step_measured"] == 1
+    assert figures["predicted_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["unseen_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["offset_signed_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["offset_pretrim_signed_mv"] == pytest.approx(6.4, abs=1e-3)
+    assert figures["cal_cycles"] == pytest.approx(63, abs=0.01)
+
+
+def test_unseen_offset_keeps_its_sign_above_the_reset_code(tmp_path):
+    data, _, _ = calibrating_channel(null=40.6, step_mv=0.5, unseen_mv=-0.25)
+    figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+    assert figures["trim_code"] == 40
+    assert figures["cal_null_code"] == pytest.approx(40.6, abs=1e-3)
+    assert figures["step_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["predicted_mv"] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["unseen_mv"] == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_kept_reset_code_takes_the_nominal_step(tmp_path):
+    data, _, kept = calibrating_channel(null=32.4, step_mv=0.53, unseen_mv=-0.6)
+    figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+    assert kept == 32 and figures["step_measured"] == 0
+    assert figures["step_mv"] == pytest.approx(measure.NOMINAL_STEP_MV)
+    assert figures["unseen_mv"] == pytest.approx(-0.6, abs=1e-3)
+
+
+def test_null_takes_the_closest_change_of_sign_in_either_order():
+    trials = [(32, 4.0), (16, -1.0), (24, 1.0), (20, -0.2), (22, 0.6), (21, 0.2), (28, -0.5)]
+    assert measure.null_code(trials) == pytest.approx(20.5)
+    assert measure.null_code(list(reversed(trials))) == pytest.approx(20.5)
+
+
+def test_null_beyond_the_trials_is_extrapolated():
+    assert measure.null_code([(32, 1.2), (16, 0.4), (8, 0.0 + 1e-9)]) == pytest.approx(8, abs=1e-3)
+    assert measure.null_code([(63, -0.2), (62, -0.4)]) == pytest.approx(64)
+
+
+def test_offset_without_a_search_fails(tmp_path):
+    data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3)
+    data["cal_en"] = [0.0] * len(data["time"])
+    with pytest.raises(measure.MeasureError, match="0 integrations"):
+        measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+
+
+def test_offset_without_the_reset_pulse_fails(tmp_path, capsys):
+    data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3)
+    del data["out_rst"]
+    path = write(tmp_path / "offset.dat", data)
+    assert measure.main(["offset", str(path)]) == 1
+    assert "no column out_rst" in capsys.readouterr().err
 
 
 # BROKEN INPUT

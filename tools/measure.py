@@ -10,6 +10,10 @@ from pathlib import Path
 GAIN = 1.5          # C1/C3, for referring output offsets to the input
 READINGS = 12       # period means that make one offset reading
 SETTLE_TOLERANCE = 1e-3
+TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+CAL_UNIT_CODES = 0.5   # the calibration unit sits on fold_n, half a step toward lower codes
+NOMINAL_STEP_MV = 0.53  # trim step at the filter input, typical
+RAMP_LIMIT = 0.3    # V from vref, beyond which the search ramp is no longer linear
 
 
 class MeasureError(Exception):
@@ -204,11 +208,85 @@ def channel(data):
     return {"corner_khz": corner_hz(pole, rate) / 1e3, "pole": pole, "final_mv": final * 1e3}
 
 
+def _code(data, level, moment):
+    """Trim code on the trim pins at moment."""
+    if missing := [name for name in TRIM_BITS if name not in data]:
+        raise MeasureError(f"no column {', '.join(missing)} for the trim code")
+    time = data["time"]
+    return sum(1 << (5 - place) for place, name in enumerate(TRIM_BITS) if _value_at(time, data[name], moment) > level)
+
+
+def search_ramps(data, level, edges, release, done):
+    """Trial code and output slope (V/s) of every integration in the calibration search.
+
+    Each integration runs from the fall of out_rst to its next rise. The first period holds the
+    reset switch's pedestal and the last the comparator strobe, so the slope is fitted to the period
+    means in between, up to the first one that leaves the linear range of the ramp.
+    """
+    time, output = data["time"], _output(data)
+    falls = [moment for moment in crossings(time, data["out_rst"], level, rising=False) if release < moment < done]
+    rises = crossings(time, data["out_rst"], level)
+    trials = []
+    for fall in falls:
+        if _value_at(time, data["cal_en"], fall) < level:
+            continue
+        stop = first_after(rises, fall, "out_rst pulse after an integration")
+        window = [edge for edge in edges if fall < edge < stop]
+        if len(window) < 4:
+            raise MeasureError(f"the integration from {fall:.4g} s spans {len(window)} clock edges")
+        means = period_means(time, output, window[:-1])
+        linear = []
+        for mean in means:
+            if abs(mean) > RAMP_LIMIT:
+                break
+            linear.append(mean)
+        if len(linear) < 2:
+            linear = means[:2]
+        middles = [(start + stop) / 2 for start, stop in zip(window, window[1:])][:len(linear)]
+        trials.append((_code(data, level, (fall + stop) / 2), _line(middles, linear)[0]))
+    if len(trials) < 2:
+        raise MeasureError(f"the calibration search shows {len(trials)} integrations")
+    return trials
+
+
+def _line(abscissae, ordinates):
+    """Least-squares (slope, intercept)."""
+    count = len(abscissae)
+    mean_x, mean_y = sum(abscissae) / count, sum(ordinates) / count
+    spread = sum((x - mean_x) ** 2 for x in abscissae)
+    if spread == 0:
+        raise MeasureError("a line needs two distinct abscissae")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(abscissae, ordinates)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def null_code(trials):
+    """Code at which the search ramp would be flat, interpolated between the closest trials of opposite slope.
+
+    With no change of sign among the trials, a line through all of them is extrapolated.
+    """
+    ordered = sorted(trials)
+    pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if (low[1] > 0) != (high[1] > 0)]
+    if pairs:
+        (low_code, low_slope), (high_code, high_slope) = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+        return low_code + (high_code - low_code) * low_slope / (low_slope - high_slope)
+    slope, intercept = _line([code for code, _ in ordered], [ramp for _, ramp in ordered])
+    if slope == 0:
+        raise MeasureError("the search ramps do not change with the code")
+    return -intercept / slope
+
+
 def offset(data):
     """Input-referred offset before and after calibration, each the final value of twelve period means.
 
     Neither reading assumes that the integrator starts empty. The tie switch leaves charge on C2 as
     it opens, so the output starts millivolts away from its final value after calibration.
+
+    The search ramps give the code at which calibration sees zero (cal_null_code). Calibration then
+    expects the filter to read step x (code - null + 1/2) at the kept code, and unseen_mv is what
+    the filter reads beyond that. The step comes from the two filter readings when the kept code
+    differs from the reset code, and is the nominal one otherwise (step_measured = 0), where the
+    expected reading is within half a step and the nominal step errs by about 10%.
     """
     level, edges = _clock(data)
     time, output = data["time"], _output(data)
@@ -225,10 +303,24 @@ def offset(data):
         signed = settled_value(readings) / GAIN * 1e3
         found[f"{name}_signed_mv"], found[f"{name}_mv"] = signed, abs(signed)
     found["release_step_mv"] = mean_between(time, output, edges[finish + 1], edges[finish + 2]) * 1e3
-    bits = [name for name in ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0") if name in data]
-    if bits:
-        found["trim_code"] = sum(1 << (5 - place) for place, name in enumerate(bits) if data[name][-1] > level)
+    found["trim_code"] = kept = _code(data, level, time[-1])
     found["cal_cycles"] = (done - release) * (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # CALIBRATION AGAINST FILTER MODE
+    trials = search_ramps(data, level, edges, release, done)
+    null = null_code(trials)
+    reset_code = _code(data, level, release)
+    if kept != reset_code:
+        step = (found["offset_signed_mv"] - found["offset_pretrim_signed_mv"]) / (kept - reset_code)
+    else:
+        lowest, highest = min(trials), max(trials)
+        step = math.copysign(NOMINAL_STEP_MV, highest[1] - lowest[1])
+    predicted = step * (kept - null + CAL_UNIT_CODES)
+    found["cal_null_code"] = null
+    found["step_mv"] = step
+    found["step_measured"] = int(kept != reset_code)
+    found["predicted_mv"] = predicted
+    found["unseen_mv"] = found["offset_signed_mv"] - predicted
     return found
 
 
@@ -265,7 +357,7 @@ def settle(data):
 
 BENCHES = {
     "channel": (channel, ["clk", "vsource", "vout", "vref"]),
-    "offset": (offset, ["clk", "vout", "vref", "rst_n", "cal_done"]),
+    "offset": (offset, ["clk", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *TRIM_BITS]),
     "gain": (gain, ["clk", "vsource", "vout", "vref"]),
     "settle": (settle, ["phi1", "phi2", "vsource", "vout", "vref"]),
 }
