@@ -181,8 +181,9 @@ def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
         probe >>= 1
         trim |= probe
     kept = trim
-    # the last reset pulse empties C2 before cal_done
-    done = first_trial + 61 * PERIOD + 1e-9
+    # The last reset pulse empties C2. It ends just before cal_done rises and cal_en falls, as the
+    # logic's outputs leave the same clock edge through buffers of their own.
+    done = first_trial + 61 * PERIOD + 6e-9
     pre, post = GAIN * filter_mv(32) * 1e-3, GAIN * filter_mv(kept) * 1e-3
 
     def trial(moment):
@@ -207,6 +208,8 @@ def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
         if moment < first_trial or reset(moment):
             return 0.0
         index, since = trial(moment)
+        if index == len(codes):
+            return 0.0
         return max(-0.45, min(0.45, 2e-3 + ramp(codes[index]) * (since - PERIOD)))
 
     data = {
@@ -216,7 +219,7 @@ def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
         "vref": [VREF] * len(time),
         "rst_n": [VDD if moment > release else 0 for moment in time],
         "cal_done": [VDD if moment > done else 0 for moment in time],
-        "cal_en": [VDD if release + 2 * PERIOD < moment < done else 0 for moment in time],
+        "cal_en": [VDD if release + 2 * PERIOD < moment < done + 5e-9 else 0 for moment in time],
         "out_rst": [VDD if reset(moment) else 0 for moment in time],
     }
     for place, name in enumerate(measure.TRIM_BITS):
@@ -249,7 +252,7 @@ def test_unseen_offset_is_what_calibration_did_not_expect(tmp_path):
     assert figures["offset_signed_mv"] == pytest.approx(0.4, abs=1e-3)
     assert figures["offset_mv"] == pytest.approx(0.4, abs=1e-3)
     assert figures["offset_pretrim_signed_mv"] == pytest.approx(6.4, abs=1e-3)
-    assert figures["cal_cycles"] == pytest.approx(63, abs=0.01)
+    assert figures["cal_cycles"] == pytest.approx(63.06, abs=0.01)
 
 
 def test_unseen_offset_keeps_its_sign_above_the_reset_code(tmp_path):

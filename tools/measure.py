@@ -227,8 +227,10 @@ def search_ramps(data, level, edges, release, done):
     falls = [moment for moment in crossings(time, data["out_rst"], level, rising=False) if release < moment < done]
     rises = crossings(time, data["out_rst"], level)
     trials = []
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
     for fall in falls:
-        if _value_at(time, data["cal_en"], fall) < level:
+        # The last pulse empties C2 and ends the search, and cal_en falls with it.
+        if _value_at(time, data["cal_en"], min(fall + period / 2, time[-1])) < level:
             continue
         stop = first_after(rises, fall, "out_rst pulse after an integration")
         window = [edge for edge in edges if fall < edge < stop]
