@@ -74,10 +74,10 @@ xn_c1_ref c1_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as
 xp_c1_ref c1_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
 xn_c3_ref c3_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
 xp_c3_ref c3_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
-xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, balances the PMOS charge at 0.9 V
-xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, about 1.9 kOhm at ss and -40 C
-xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, balances the PMOS charge at 0.9 V
-xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, about 1.9 kOhm at ss and -40 C
+xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, the least net charge against the 12 um PMOS
+xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, 1.8 kOhm at ss, -40 C
+xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, the least net charge against the 12 um PMOS
+xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, 1.8 kOhm at ss, -40 C
 
 * SUM-SIDE DUMMIES
 * Half-size devices shorted on sum and switched on the opposite edge take back the half of each
