@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all build sim drift test unit signoff clean
+.PHONY: all build sim drift mismatch crossings sweeps test unit signoff clean
 
 all: build
 
@@ -38,15 +38,31 @@ sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)
 	$(PYTHON) tools/plot_channel.py $$(find $(SIM_OUT) -name channel.dat | head -n 1) doc/plots/channel.png
 
-# Both directions of the drift bench over the mismatch run, outside CI. A missed row still
-# leaves its figures, so both directions always run.
-DRIFT_SAMPLES ?= 20
+# SWEEPS OUTSIDE CI
+# Each writes its figures under build/sweeps. A missed row still leaves its figures, so every
+# run of a sweep goes on after a miss.
+SAMPLES ?= 20
+SWEEPS := build/sweeps
+CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,ff_rc_high,ss_rc_low
 
 drift: build
-	mkdir -p build/drift
-	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --out build/drift/cold_to_hot > build/drift/cold_to_hot.log
-	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(DRIFT_SAMPLES) -j 2 --at reverse=1 --out build/drift/hot_to_cold > build/drift/hot_to_cold.log
-	cat build/drift/cold_to_hot/spec/table.md build/drift/hot_to_cold/spec/table.md > build/drift/figures.md
+	mkdir -p $(SWEEPS)
+	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/drift_cold_to_hot > $(SWEEPS)/drift_cold_to_hot.log
+	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(SAMPLES) -j $(JOBS) --at reverse=1 --out $(SWEEPS)/drift_hot_to_cold > $(SWEEPS)/drift_hot_to_cold.log
+
+mismatch: build
+	mkdir -p $(SWEEPS)
+	-signoff sim $(SIGNOFF_CONFIG) offset --corner tt --seed 2 --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/offset_tt_seed2 > $(SWEEPS)/offset_tt_seed2.log
+	for corner in ss_hot ff_cold fs_hot; do \
+	  signoff sim $(SIGNOFF_CONFIG) offset --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/offset_$$corner > $(SWEEPS)/offset_$$corner.log; \
+	done; true
+
+crossings: build
+	mkdir -p $(SWEEPS)
+	-signoff sim sweeps/crossings.toml trim loop switches clockgen comparator cal_logic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(SWEEPS)/crossings_blocks > $(SWEEPS)/crossings_blocks.log
+	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(SWEEPS)/crossings_offset > $(SWEEPS)/crossings_offset.log
+
+sweeps: drift mismatch crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests
