@@ -1,4 +1,4 @@
-.subckt cunis_bias vdd vss ibias vbp vcp vcn vdac
+.subckt cunis_bias vdd vss ibias vbp vcp vcn
 
 * REFERENCE
 * 10 uA at a saturation voltage of 0.12 V, the unit of every NMOS copy
@@ -25,12 +25,5 @@ Xcn_source cn_x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=
 Xcn_cascode vcn vcp cn_x vdd sky130_fd_pr__pfet_01v8 w=11.35 l=0.5 ad=3.29 as=3.29 pd=23.28 ps=23.28
 * long narrow diode, so the mirror keeps about 0.22 V
 Xcn_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* DAC UNIT GATE
-* 5 uA from a half-width replica stack
-Xdac_source dac_x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xdac_cascode vdac vcp dac_x vdd sky130_fd_pr__pfet_01v8 w=11.35 l=0.5 ad=3.29 as=3.29 pd=23.28 ps=23.28
-* 19 DAC units as one diode, 0.26 uA each and 0.27 uA in the DAC at its higher drain voltage
-Xdac_diode vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=19 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
