@@ -1,7 +1,7 @@
 CUNIS trim: OTA offset against trim code, OTA as a follower with cal_en low
 
 .param vref_level=0.9
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 cal=0
+.param code_level=32.5 cal=0
 
 * SUPPLY, BIAS AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -9,12 +9,15 @@ ibias vdd ibias 10u
 vref_source vref 0 {vref_level}
 
 * TRIM CODE
-vtrim5 trim5 0 {b5*vdd}
-vtrim4 trim4 0 {b4*vdd}
-vtrim3 trim3 0 {b3*vdd}
-vtrim2 trim2 0 {b2*vdd}
-vtrim1 trim1 0 {b1*vdd}
-vtrim0 trim0 0 {b0*vdd}
+* The code is a voltage, half a code above the integer so that floor() never sits on an edge,
+* and the bits follow it, so one DC sweep steps through every code.
+vcode code 0 {code_level}
+btrim5 trim5 0 v = {vdd}*(floor(v(code)/32) - 2*floor(v(code)/64))
+btrim4 trim4 0 v = {vdd}*(floor(v(code)/16) - 2*floor(v(code)/32))
+btrim3 trim3 0 v = {vdd}*(floor(v(code)/8) - 2*floor(v(code)/16))
+btrim2 trim2 0 v = {vdd}*(floor(v(code)/4) - 2*floor(v(code)/8))
+btrim1 trim1 0 v = {vdd}*(floor(v(code)/2) - 2*floor(v(code)/4))
+btrim0 trim0 0 v = {vdd}*(floor(v(code)) - 2*floor(v(code)/2))
 vcal cal_en 0 {cal*vdd}
 
 * FOLLOWER
@@ -22,39 +25,23 @@ xdut vdd 0 ibias vref out out trim5 trim4 trim3 trim2 trim1 trim0 cal_en cunis_c
 cload out 0 1.01p
 
 .control
+* CODES AT THE CORNER
 op
 let vos_100000 = v(out) - v(vref)
-
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
+alter vcode dc = 63.5
 op
 let vos_111111 = v(out) - v(vref)
-
-alterparam b5=0
-alterparam b4=0
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
+alter vcode dc = 0.5
 op
 let vos_000000 = v(out) - v(vref)
-
-alterparam b5=1
-alterparam b0=1
-reset
+alter vcode dc = 33.5
 op
 let vos_100001 = v(out) - v(vref)
 
 * CALIBRATION UNIT
 * At 100000 with cal_en high the unit on fold_n cancels the odd unit, half a step down.
-alterparam b0=0
-alterparam cal=1
-reset
+alter vcode dc = 32.5
+alter vcal dc = $&v(vdd)
 op
 let vos_100000_cal = v(out) - v(vref)
 
@@ -74,6 +61,50 @@ let vos_100000_mv = op1.vos_100000*1000
 let vos_111111_mv = op2.vos_111111*1000
 let vos_000000_mv = op3.vos_000000*1000
 print range_mv step_mv cal_shift_mv vos_100000_mv vos_111111_mv vos_000000_mv
+
+* EVERY CODE AT -40 C
+* A reset puts the deck's temperature back, so the new one is set after it. The reference
+* diode's voltage on ibias shows that the temperature took effect.
+reset
+option temp=-40
+dc vcode 0.5 63.5 1
+let vos = v(out) - v(vref)
+let step_cold_mv = (vos[63] - vos[0])/63*1000
+let ibias_cold_v = v(ibias)[32]
+let replica_margin_cold_v = vecmin(v(xdut.xtrim_ref.fold_high) - v(vref))
+let low_margin = vecmin(v(xdut.xtrim_ref.fold_low) - v(xdut.xtrim_ref.vlow))
+if low_margin < replica_margin_cold_v
+  let replica_margin_cold_v = low_margin
+end
+
+* STEP ERROR
+* Each transition is read against the mean step of the same sweep, so the error is the DAC's
+* own. The reference's spread shows in step_cold_mv.
+let steps = (vos[1,63] - vos[0,62])/(vos[63] - vos[0])*63
+let step_error_steps = vecmax(abs(steps - 1))
+set cold = $curplot
+
+* END CODES AT 85 C
+reset
+option temp=85
+dc vcode 0.5 63.5 63
+let vos = v(out) - v(vref)
+let step_hot_mv = (vos[1] - vos[0])/63*1000
+let ibias_hot_v = v(ibias)[0]
+let replica_margin_hot_v = vecmin(v(xdut.xtrim_ref.fold_high) - v(vref))
+let low_margin = vecmin(v(xdut.xtrim_ref.fold_low) - v(xdut.xtrim_ref.vlow))
+if low_margin < replica_margin_hot_v
+  let replica_margin_hot_v = low_margin
+end
+
+* DRIFT
+let step_drift_pct = abs(step_hot_mv/{$cold}.step_cold_mv - 1)*100
+let step_cold_mv = {$cold}.step_cold_mv
+let step_error_steps = {$cold}.step_error_steps
+let ibias_cold_v = {$cold}.ibias_cold_v
+let replica_margin_cold_v = {$cold}.replica_margin_cold_v
+print step_cold_mv step_hot_mv step_drift_pct step_error_steps
+print ibias_cold_v ibias_hot_v replica_margin_cold_v replica_margin_hot_v
 .endc
 
 .end
