@@ -19,7 +19,7 @@ Xinv_cal_en_p cal_en_b cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 
 * UNIT GATE
 * The diode is a group of units under the same cascode, so its drain sits where the units' drains do.
-Xdiode_cascode vdac vcn diode vss sky130_fd_pr__nfet_01v8 w=47 l=0.5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 1 um a unit, as in the bits
+Xdiode_cascode vdac vcn diode vss sky130_fd_pr__nfet_01v8 w=188 l=0.5 ad=54.52 as=54.52 pd=376.6 ps=376.6 $ 4 um a unit, as in the bits
 * 47 units, which sets the unit at 1/47 of the reference current
 Xdiode_1 diode vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdiode_2 diode vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -73,8 +73,8 @@ Xdiode_47 diode vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 * steering pair, 1 um so that the cascode drains stay near 1 V
 Xsw5_p fold_p trim5 bit5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw5_n fold_n trim5_b bit5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* common cascode, 1 um a unit, which holds the unit drains where the diode's is
-Xcascode5 bit5 vcn unit5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* common cascode, 4 um a unit in weak inversion, which holds the unit drains where the diode's is
+Xcascode5 bit5 vcn unit5 vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 ad=37.12 as=37.12 pd=256.6 ps=256.6
 * 0.5 um x 20 um at 0.18 uA, about 0.28 V above threshold, so that 10 um2 holds a unit to 0.9%
 Xunit5_1 unit5 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit5_2 unit5 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -112,7 +112,7 @@ Xunit5_32 unit5 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 * BIT 4
 Xsw4_p fold_p trim4 bit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw4_n fold_n trim4_b bit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode4 bit4 vcn unit4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcascode4 bit4 vcn unit4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
 Xunit4_1 unit4 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit4_2 unit4 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit4_3 unit4 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -133,7 +133,7 @@ Xunit4_16 unit4 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 * BIT 3
 Xsw3_p fold_p trim3 bit3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw3_n fold_n trim3_b bit3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode3 bit3 vcn unit3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcascode3 bit3 vcn unit3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xunit3_1 unit3 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit3_2 unit3 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit3_3 unit3 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -146,7 +146,7 @@ Xunit3_8 unit3 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 * BIT 2
 Xsw2_p fold_p trim2 bit2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw2_n fold_n trim2_b bit2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode2 bit2 vcn unit2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcascode2 bit2 vcn unit2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xunit2_1 unit2 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit2_2 unit2 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit2_3 unit2 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -155,21 +155,21 @@ Xunit2_4 unit2 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 * BIT 1
 Xsw1_p fold_p trim1 bit1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw1_n fold_n trim1_b bit1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode1 bit1 vcn unit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcascode1 bit1 vcn unit1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xunit1_1 unit1 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xunit1_2 unit1 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIT 0
 Xsw0_p fold_p trim0 bit0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw0_n fold_n trim0_b bit0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode0 bit0 vcn unit0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcascode0 bit0 vcn unit0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunit0_1 unit0 vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CALIBRATION UNIT
 * one unit on fold_n while cal_en is high, dumped to vdd otherwise
 Xsw_cal_n fold_n cal_en cal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsw_cal_d vdd cal_en_b cal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcascode_cal cal vcn unit_cal vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcascode_cal cal vcn unit_cal vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunit_cal unit_cal vdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends
