@@ -324,11 +324,11 @@ def core(d):
                            for net in line], "vss")
 
     # DAC CASCODES AND STEERING
-    floor.row("nfet", [stack("bit5", "vcn", "unit5", 8, 4, 0.5), stack("bit4", "vcn", "unit4", 4, 4, 0.5),
-                       stack("bit3", "vcn", "unit3", 2, 4, 0.5), stack("bit2", "vcn", "unit2", 1, 4, 0.5),
-                       stack("bit1", "vcn", "unit1", 1, 2, 0.5), stack("bit0", "vcn", "unit0", 1, 1, 0.5),
-                       stack("cal", "vcn", "unit_cal", 1, 1, 0.5),
-                       stack("vdac", "vcn", "dac_diode", 10, 4.7, 0.5)], "vss")
+    floor.row("nfet", [stack("bit5", "vcn", "unit5", 32, 4, 0.5), stack("bit4", "vcn", "unit4", 16, 4, 0.5)], "vss")
+    floor.row("nfet", [stack("bit3", "vcn", "unit3", 8, 4, 0.5), stack("bit2", "vcn", "unit2", 4, 4, 0.5),
+                       stack("bit1", "vcn", "unit1", 2, 4, 0.5), stack("bit0", "vcn", "unit0", 1, 4, 0.5),
+                       stack("cal", "vcn", "unit_cal", 1, 4, 0.5),
+                       stack("vdac", "vcn", "dac_diode", 47, 4, 0.5)], "vss")
     steering = []
     for bit in range(5, -1, -1):
         steering += [stack("fold_p", f"trim{bit}", f"bit{bit}", 1, 1, 0.15),

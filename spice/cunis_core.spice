@@ -5,9 +5,5 @@ Xtrim_ref vdd vss vref ibias vbp vcp vcn vdac cunis_trim_ref
 Xota vdd vss vref sum out fold_p fold_n ibias vbp vcp vcn cunis_ota
 Xdac vdd vss fold_p fold_n trim5 trim4 trim3 trim2 trim1 trim0 cal_en vdac vcn cunis_trim_dac
 
-* WIRE-LOAD ESTIMATES
-* about 100 um of met2 from the DAC to each folding node
-cw_fold_p fold_p vss 10f
-cw_fold_n fold_n vss 10f
 
 .ends

@@ -93,10 +93,5 @@ Xsink_p2 sink_p mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74
 Xsink_n1 sink_n mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsink_n2 sink_n mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* WIRE-LOAD ESTIMATES
-* about 50 um of met1 each
-cw_tail tail vss 5f
-cw_mirror mirror vss 5f
-cw_out out vss 5f
 
 .ends
