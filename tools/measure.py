@@ -278,17 +278,11 @@ def null_code(trials):
     return -intercept / slope
 
 
-def offset(data):
+def offset_readings(data):
     """Input-referred offset before and after calibration, each the final value of twelve period means.
 
     Neither reading assumes that the integrator starts empty. The tie switch leaves charge on C2 as
     it opens, so the output starts millivolts away from its final value after calibration.
-
-    The search ramps give the code at which calibration sees zero (cal_null_code). Calibration then
-    expects the filter to read step x (code - null + 1/2) at the kept code, and unseen_mv is what
-    the filter reads beyond that. The step comes from the two filter readings when the kept code
-    differs from the reset code, and is the nominal one otherwise (step_measured = 0), where the
-    expected reading is within half a step and the nominal step errs by about 10%.
     """
     level, edges = _clock(data)
     time, output = data["time"], _output(data)
@@ -305,8 +299,25 @@ def offset(data):
         signed = settled_value(readings) / GAIN * 1e3
         found[f"{name}_signed_mv"], found[f"{name}_mv"] = signed, abs(signed)
     found["release_step_mv"] = mean_between(time, output, edges[finish + 1], edges[finish + 2]) * 1e3
-    found["trim_code"] = kept = _code(data, level, time[-1])
+    found["trim_code"] = _code(data, level, time[-1])
     found["cal_cycles"] = (done - release) * (len(edges) - 1) / (edges[-1] - edges[0])
+    return found
+
+
+def offset(data):
+    """Offset readings, and the part of the filter-mode offset that calibration does not see.
+
+    The search ramps give the code at which calibration sees zero (cal_null_code). Calibration then
+    expects the filter to read step x (code - null + 1/2) at the kept code, and unseen_mv is what
+    the filter reads beyond that. The step comes from the two filter readings when the kept code
+    differs from the reset code, and is the nominal one otherwise (step_measured = 0), where the
+    expected reading is within half a step and the nominal step errs by about 10%.
+    """
+    found = offset_readings(data)
+    level, edges = _clock(data)
+    time, kept = data["time"], found["trim_code"]
+    release = first_after(crossings(time, data["rst_n"], level), 0, "reset release")
+    done = first_after(crossings(time, data["cal_done"], level), release, "cal_done")
 
     # CALIBRATION AGAINST FILTER MODE
     trials = search_ramps(data, level, edges, release, done)
@@ -374,7 +385,7 @@ def drift(data):
     code = codes.pop() if len(codes) == 1 else None
     if code not in range(64):
         raise MeasureError("held_code must be one whole code from 0 to 63")
-    found = offset(data)
+    found = offset_readings(data)
     if found.get("trim_code") != code:
         raise MeasureError(f"the trim pins end at code {found.get('trim_code')}, not at the held code {code:.0f}")
     return {"offset_mv": found["offset_mv"], "offset_signed_mv": found["offset_signed_mv"],
