@@ -80,7 +80,7 @@ from the schematic, at the corners named.
      - Folding sources of 125 uA carry half the tail, the DAC share and the branch.
      - settle bench, row settling at ss_hot and ss_cold
 
-A second reading of the plan found two more cases. Both hold on the schematic.
+A second reading of the plan found two more cases.
 
 .. list-table::
    :header-rows: 1
@@ -94,14 +94,14 @@ A second reading of the plan found two more cases. Both hold on the schematic.
    * - R11
      - The trim is a fixed current, so it cancels I/gm, while the input pair's threshold
        mismatch is a nearly fixed voltage. A code found at -40 C over-corrects after the
-       part warms to 85 C. The trim bench gives a step of 0.406 mV at ss_cold and
-       0.530 mV at ss_hot, so a 6 mV pair offset trimmed cold leaves about 1.9 mV at
+       part warms to 85 C. The trim bench gave a step of 0.406 mV at ss_cold and
+       0.530 mV at ss_hot, so a 6 mV pair offset trimmed cold left about 1.9 mV at
        the OTA, 3.1 mV at the input, when hot.
      - serious
-     - The DAC unit current must track the input pair's gm over temperature. This is a
-       change to the bias and DAC and is not made yet.
-     - open, listed in signoff/pending as offset_temperature_drift; the offset run that
-       calibrates at one temperature and reads at the other is not built yet
+     - The DAC unit current comes from cunis_trim_ref, a replica of the input pair whose
+       gates sit vref/30 apart, so the step follows the pair's gm (R19, R20).
+     - trim bench, rows trim_drift (every corner) and trim_range; drift bench, row drift
+       (10 samples at tt) and the make target drift (both directions, 20 samples)
    * - R12
      - Opening the tie switch leaves charge on C2, so y does not start from zero after
        calibration and the reading y(n)/(1 - p^n) is wrong. The offset bench shows the
@@ -111,3 +111,94 @@ A second reading of the plan found two more cases. Both hold on the schematic.
      - Each offset reading is the final value of a first-order fit to twelve period
        means, which needs no starting value. The same holds for the pre-trim reading.
      - offset bench; tests/test_measure.py (offset from a non-zero start)
+
+The first whole channel was then read and run at corners and conditions that CI does not
+run, and the second revision of the plan was read once more. The findings below came from
+that round. Figures in the last column come from ``signoff run signoff/cunis.toml`` on
+the extracted core unless a run is named, and the README gives the full table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A kit MOSFET given m= draws one mismatch sample for all its copies, so the
+       folding sources counted as one 25 um2 device and the pre-trim sigma read 4.93 mV.
+     - serious
+     - Repeated instances in the core, mult equal to m in the blocks that stay schematic.
+       The drawn core is extracted finger by finger.
+     - offset_pretrim_mismatch and offset_mismatch (20 samples at tt)
+   * - R14
+     - The holding phase (C2 alone in feedback) had 56 to 58 degrees of margin.
+     - serious
+     - Two MIM units (0.67 pF) load out to vss, which slows phi1 more than it costs phi2.
+     - loop bench, row phase_margin_phi1 at every corner
+   * - R15
+     - The search stopped up to 1.6 steps from the filter-mode optimum (tt, sample 6),
+       because calibration never sees the charge the summing-node switches leave.
+     - serious
+     - Narrower, balanced sum-side gates with half-size dummies of each type; the offset
+       bench prints the cal-mode null and the filter-mode offset at the kept code.
+     - offset bench, rows offset_mismatch and offset_unseen
+   * - R16
+     - DAC units of 1 um x 4 um at 0.27 uA sat in weak inversion, about 0.4 step of MSB
+       error at one sigma.
+     - serious
+     - Units of 0.5 um x 20 um about 0.28 V above threshold, under a common cascode.
+     - trim bench, row trim_step_error (20 samples at tt)
+   * - R17
+     - No code could be held across a temperature change.
+     - serious
+     - trim_load and trim_in[5:0] restore a stored code and skip the search.
+     - cal_logic bench; drift bench
+   * - R18
+     - rst_n released asynchronously could leave the sequencer's registers out of step.
+     - minor
+     - Two-stage reset synchroniser, asynchronous assert and synchronous release.
+     - cal_logic bench (release 10 ns after, 5 ns before and 50 ns after a clock edge)
+   * - R19
+     - A replica fed straight into the vdac diode left saturation when warm.
+     - fatal
+     - The replica is a 1/4 copy of the OTA front end with folding sources and cascodes,
+       so both drains sit at the folding-node voltage; a cascoded mirror feeds vdac.
+     - trim bench (replica drain-gate margin 0.54 V at ss, -40 C and 0.87 V at ff, 85 C
+       on the schematic)
+   * - R20
+     - DAC units and their diode sat about 1 V apart in drain voltage.
+     - serious
+     - One common NMOS cascode a bit, and the same cascode over the 47-unit diode.
+     - trim bench, rows trim_drift and trim_range
+   * - R21
+     - The offset budget did not close (1.74 to 1.90 mV).
+     - serious
+     - Range of about +/-16.5 mV at tt, step within 2% over temperature, every step
+       within 0.5 step. The step's spread over the mismatch run is wider than the plan's
+       +/-10% (sigma 16% of the 1/4 copy, 12.9% of a 1/2 copy), see signoff/pending.
+     - offset_mismatch, drift, trim_step_error; the spread is open
+   * - R22
+     - The summing-node line was below its own measurement.
+     - serious
+     - As R15, cut at the source before the core was drawn.
+     - offset bench, row offset_unseen at every corner
+   * - R23
+     - The holding-phase margin falls further once the core is drawn.
+     - serious
+     - As R14, aimed at 65 degrees on the schematic.
+     - row phase_margin_phi1 on the extracted core at every corner
+   * - R24
+     - fs at 1.62 V and 85 C read -1.54 mV after calibration without mismatch.
+     - fatal
+     - Dummies of each device type on sum and narrower gates (R15); the locked table
+       gained the corner fs_hot.
+     - every row at fs_hot; the make targets mismatch (20 samples at fs_hot) and
+       crossings
+   * - R25
+     - The co-simulation stopped on the shim's time check at ff, 1.62 V, 85 C, sample 15.
+     - serious
+     - 100 ps time precision in the co-simulated RTL.
+     - the make target mismatch (offset at ff_hot_low, 16 samples, sample 15 among them)

@@ -18,6 +18,26 @@ Figures are from the schematic at the corner named.
 - **Wide cascodes cost phase margin (64 to 65 degrees).** The mirror sinks were shortened from
   L = 1 um to 0.5 um, which moved the mirror pole up and restored 69 to 77 degrees.
 
+- **The trim step followed 1/gm (0.406 mV at ss_cold, 0.530 mV at ss_hot).** The DAC units ran from a
+  fixed current. The unit current now comes from cunis_trim_ref, a 1/4 replica of the OTA front end
+  whose gates sit vref/30 apart, which holds the step within 1.2 to 1.4% between -40 and 85 C.
+- **A narrow replica finger drifted by 3.5%.** A 2.35 um finger's gm per width moved 1.7% against the
+  OTA's 5 um fingers between -40 and 85 C (narrow-width effect). The replica now uses one full
+  5 um finger a side.
+- **Unequal replica cascodes drifted by 2.0%.** With unequal branch currents the two replica drains
+  sat 9 to 24 mV apart, and output conductance turned that into drift. The cascodes are now sized to
+  the same current density on each side.
+- **DAC units had 0.04 to 0.07 V above saturation at -40 C.** The common cascode had 1 um a unit.
+  It now has 4 um a unit, which gives about 0.1 V and cuts the systematic step error from 0.02 to
+  0.005 steps.
+- **Mismatch was drawn once for all copies of a kit MOSFET with m=.** The kit scales its mismatch
+  by 1/sqrt(l w mult) and mult stays 1. Every such device in the core is now repeated instances,
+  and the blocks that stay schematic give mult equal to m. The pre-trim sigma at tt fell from
+  4.93 mV to 2.93 mV at the input.
+- **The holding phase had 58 degrees of margin at tt.** Its unity-gain frequency was 109 MHz with
+  C2 alone in feedback. Two MIM units (0.67 pF) now load out to vss, which gives 66 degrees or more
+  on the schematic at every corner for about 8 ns more settling at ss_cold.
+
 ## Switch network, clock generator and comparator
 
 - **Comparator offset followed the last decision (over 100 uV at tt).** The NAND SR latch loaded
@@ -29,6 +49,24 @@ Figures are from the schematic at the corner named.
 - **Clock generator spread over corners.** Inverter delays change by about 2.15 times between
   ff_cold and ss, so the non-overlap is 1.28 ns at ff_cold (1.5 ns was the target) and the delayed
   phase lags by 2.17 ns at ss_hot (2 ns target). phi2 stays 45.1 ns wide at ss. This is open.
+
+- **fs_hot read -1.54 mV after calibration.** The sum-side PMOS halves held several times the NMOS
+  channel charge, and with their overlap they left 29 fC on sum through every phi1. The per-cycle
+  figure q_sum_fc nets that out to zero, so the clock generator bench now also prints q_hold_fc.
+  Half-size dummies of each type on sum, switched on the opposite edge, and gates of half the
+  width bring fs_hot to 0.07 mV.
+
+## Logic and co-simulation
+
+- **The co-simulation stopped on 'time reversal' at ff, 1.62 V, 85 C.** The Icarus shim flags a
+  SPICE time more than one tick of the finest precision behind the logic's, and ngspice steps back
+  after a rejected timestep. Both RTL files now use a 100 ps precision, and the same case runs clean
+  with the same code and offset.
+- **Icarus cannot restart its logic after a reset.** libvvp refuses a second simulation in one
+  ngspice process, and the logic's outputs stayed at 0 in the second transient. The drift bench runs
+  a Verilator build of the same RTL, which starts afresh with identical output timing.
+- **A .if in the logic include broke the kit's parameters.** The drift deck puts its own model card
+  for the logic before the fixture's instead, because ngspice keeps the first card of a name.
 
 ## Benches and measurements
 
@@ -57,3 +95,12 @@ Figures are from the schematic at the corner named.
 - **Comparator idle current read 340 nA.** The tail node was still charging through the input
   pair 40 ns after a strobe. The comparator bench now reads idle current a microsecond after the
   last strobe.
+- **The offset post-processing failed at fs_hot.** The reset pulse that ends the search was read as
+  an integration, because cal_en falls a few nanoseconds after out_rst there. An integration now
+  counts only if cal_en is still high half a period after out_rst falls.
+- **The drift reading failed on the restored code.** It reused the whole offset reading, which now
+  also needs the search ramps, and a restored code has none. The drift bench now reads the offset
+  alone.
+- **DC sweeps of the core went through gmin stepping at every point.** Under ngbehavior=hsa a sweep
+  of the trim code did not converge from the previous point, which made 3 x 64 points take 48 s. The
+  trim bench sweeps the 64 codes at -40 C only and takes the end codes at 85 C.
