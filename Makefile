@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all build sim drift mismatch crossings sweeps test unit signoff clean
+.PHONY: all build plots sim drift mismatch crossings sweeps test unit signoff clean
 
 all: build
 
@@ -33,6 +33,9 @@ build/cosim/cunis_cal.so: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	  $(SHIM_SOURCE)/verilator_main.cpp $(SHIM_SOURCE)/verilator_shim.cpp --top-module cunis_cal_cosim $^
 	g++ --shared $(VERILATED)/verilator_shim.o $(VERILATED)/verilated.o $(VERILATED)/verilated_threads.o \
 	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
+
+plots: build/gds/cunis_core.gds
+	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
 
 sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)

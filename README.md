@@ -5,137 +5,211 @@ filters the RSSI voltage of an optical receiver (0.7 to 1.1 V) with a gain of 1.
 0.9 V reference and a 200 kHz corner at a 10 MHz clock, and drives 0.6 to 1.2 V into 1 pF. At
 every reset release a successive-approximation search trims the OTA offset through a 6-bit
 current DAC at the folding nodes, so that the offset referred to the input stays within the
-specification's 1.5 mV.
+specification's 1.5 mV. The DAC's unit current comes from a replica of the OTA's input pair, so
+a code found at one temperature still holds at the other end of the range.
 
 ```
-                 +------------------------- cunis_analog --------------------------+
-  vin (1k, 2p) ->| cunis_scnet: C1, C2, C3 and transmission gates  <-- phases --+   |
-  vref --------->|      | sum                ^ out                          |   |
-                 |      v                    |              cunis_clockgen <-+---+<- clk
-  ibias -------->| cunis_core: bias, folded-cascode OTA, trim DAC --+ out ----+---+-> vout (1 pF)
-                 |      ^ trim[5:0], cal_en                         v             |
-                 |      |                  cunis_comparator (out vs vref)         |
-                 +------+-----------------------------|---------------------------+
+                 +------------------------------- cunis_analog ------------------------------+
+  vin (1k, 2p) ->| cunis_scnet: C1, C2, C3 and transmission gates  <-- phases --+             |
+  vref --------->|      | sum                ^ out                          |             |
+                 |      v                    |              cunis_clockgen <-+-------------+<- clk
+  ibias -------->| cunis_core: bias, trim reference, OTA, trim DAC --+ out --+-------------+-> vout (1 pF)
+                 |      ^ trim[5:0], cal_en                         v                      |
+                 |      |                  cunis_comparator (out vs vref)                  |
+                 +------+-----------------------------|------------------------------------+
                         |                             | comp_out
-  rst_n --------> cunis_cal (SAR sequencer, sky130_fd_sc_hd) --> trim[5:0], cal_en, out_rst,
-                                                                  comp_clk, cal_done
+  rst_n, trim_load, --> cunis_cal (SAR sequencer, sky130_fd_sc_hd) --> trim[5:0], cal_en, out_rst,
+  trim_in[5:0]                                                          comp_clk, cal_done
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/cunis.toml` on the schematic (no layout is
-extracted yet), at the corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
-ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). The worst corner is named.
+Every figure in this table comes from one `signoff run signoff/cunis.toml -j 6` of this revision
+(build/signoff/cunis), at the five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V,
+85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core
+is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their
+schematics with estimated wire loads. signoff labels a row "met on the schematic" where any block
+of the run is a schematic. The worst corner or sample is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_typical, corner from the step | 180 to 220 kHz | 199.6 kHz | tt | met |
-| channel, corner from the step | 180 to 220 kHz | 199.55 to 199.68 kHz | every corner | met |
-| offset after calibration | 1.5 mV or less | 0.45 mV | ss_cold | met |
-| offset_mismatch, 20 samples | 1.5 mV or less | 1.43 mV | tt, sample 6 | met, with 0.07 mV to spare |
-| offset_pretrim | reported | 0.23 to 0.44 mV | every corner | stretch |
-| offset_pretrim_mismatch, sigma | reported | 4.93 mV | tt, 20 samples | stretch |
-| dc_gain | 1.485 to 1.515 | 1.4978 | ss_hot | met |
-| settling, 0.1% of the first phase step | 45 ns or less | 29.7 ns | ss_cold | met |
-| phase_margin | 60 deg or more | 74.5 deg | ff_cold | met |
-| cal_done | 100 cycles or less | 63.9 cycles | every corner | met |
-| trim_range | 15 mV or more | 20.9 mV | ss_cold | met |
-| supply_current | 550 uA or less | 289 uA | tt | met |
-| noise, estimate from .noise | 300 uV or less | 85.7 uV | ss_hot | stretch, met |
+| channel_typical, corner from the step | 180 to 220 kHz | 199.5 kHz | tt | met |
+| channel, corner from the step | 180 to 220 kHz | 199.50 to 199.65 kHz | every corner | met |
+| offset after calibration | 1.5 mV or less | 0.37 mV | ss_cold | met |
+| offset_mismatch, 20 samples | 1.5 mV or less | 0.68 mV | tt, sample 3 | met |
+| offset_pretrim | reported | 0.08 to 0.36 mV | every corner | stretch |
+| offset_pretrim_mismatch, sigma | reported | 3.52 mV | tt, 20 samples | stretch |
+| dc_gain | 1.485 to 1.515 | 1.4958 | ss_cold | met |
+| settling, 0.1% of the first phase step | 45 ns or less | 37.1 ns | ss_cold | met |
+| phase_margin, integrating phase | 60 deg or more | 74.0 deg | ff_cold | met |
+| cal_done | 100 cycles or less | 65.9 cycles | every corner | met |
+| trim_range | 15 mV or more | 16.35 mV | ss_cold | met |
+| supply_current | 550 uA or less | 335 uA | tt | met |
+| noise, estimate from .noise | 300 uV or less | 80.5 uV | ss_hot | stretch, met |
 | model_gain, logic_bench, logic_reset, flow_slack, flow_violations | | | | not built yet, listed in signoff/pending |
 
-The run ends SIGNOFF OPEN: the model, the logic bench and reset test, the flow and the drawn core
-are not built yet. offset_mismatch has the least margin. In the mismatch samples the offset that
-calibration sees (tie closed, phi2 held) differs from the offset in filter mode by up to 0.7 mV at
-the OTA, which is the charge injected at the summing node that calibration cannot see. This is
-listed in signoff/pending.
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| phase_margin_phi1, holding phase | 60 deg or more | 62.0 deg | ff_cold | met |
+| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.31 mV | ff_cold | met |
+| trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
+| trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
+| drift, calibrated at -40 C and read at 85 C, 10 samples | 1.5 mV or less | 0.56 mV | tt, sample 4 | met |
+
+The run ends SIGNOFF OPEN: the model, the logic bench and reset test and the flow are not built
+yet, and signoff/pending lists them. The planted fault dac_polarity (the DAC's steering pairs on
+the opposite folding nodes, in the schematic and the layout) turns trim_range negative and is
+caught. The trim step spreads more over the mismatch run than the plan allows, which is listed
+in signoff/pending (trim_step_spread) with its three attempts.
 
 ![Channel bench at tt](doc/plots/channel.png)
+
+### Core layout
+
+layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes
+build/gds/cunis_core.gds). `signoff run signoff/core.toml` ends SIGNOFF PASS: KLayout's and
+Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its own row,
+the trim range on the extracted core alone, reads 16.39 mV at ff_cold (worst of tt, ss_hot and
+ff_cold), and the planted fault core_pair_gate (one unit of the input pair with its gate on vref)
+is caught by LVS. The cell is 74,208 um2.
+
+Devices sit in rows, each inside its own tap ring. Every row has a channel of met2 tracks below
+it for sources and drains and one above it for gates, and nets that leave a channel run on met3
+trunks. Matching follows the schematic's finger groups:
+
+- the OTA input pair in ABBA units of two fingers with a dummy at each end,
+- the folding sources in ABBA units over two rows, the mirror sinks in ABBA order,
+- the 111 DAC units (63 bits, the calibration unit and the 47-unit vdac diode) in a 14 x 8
+  array, every group point-symmetric about its centre,
+- the trim reference's pair between dummies, its folding sources and mirror sinks interleaved.
+
+![Core layout](doc/plots/core_layout.png)
+
+The plot is written by `make plots`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
+| `make build` | compiles the calibration logic for co-simulation (Icarus and Verilator) and draws the core |
 | `make sim` | runs the channel bench at typical and writes doc/plots/channel.png |
-| `make test` | runs the unit tests of the measurement code, then `signoff run signoff/cunis.toml` |
-| `make build` | compiles the calibration logic for co-simulation (build/cosim/cunis_cal.vvp) |
+| `make plots` | writes doc/plots/core_layout.png |
+| `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml and signoff/cunis.toml |
+| `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
+| `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
+| `make drift` | the drift bench both ways over 20 samples |
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog with libvvp, the sky130A
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines.
-`signoff` runs every bench of signoff/cunis.toml at the corners of the locked table and holds each
-figure to its row. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not met yet,
-and parts of the specification that are not built yet, are listed with their reasons in
-signoff/pending, which `signoff run` prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog with libvvp, Verilator and
+g++ (the drift bench runs the logic's Verilator build, because Icarus cannot restart inside one
+ngspice run), the klayout Python module, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the design machines. `signoff` runs every bench of
+signoff/cunis.toml at the corners of the locked table and holds each figure to its row, and for
+signoff/core.toml also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed
+off. Rows that are not met yet, and parts of the specification that are not built yet, are listed
+with their reasons in signoff/pending, which `signoff run` prints.
 
 ## Design
 
 | Cell | File | Contents |
 |---|---|---|
 | cunis_analog | spice/cunis_analog.spice | the blocks below, kit buffers on every logic line, estimated wire loads |
-| cunis_core | spice/cunis_core.spice | cunis_bias, cunis_ota and cunis_trim_dac |
+| cunis_core | spice/cunis_core.spice | cunis_bias, cunis_trim_ref, cunis_ota and cunis_trim_dac, drawn in layout/cunis_core.py |
 | cunis_bias | spice/cunis_bias.spice | every bias from the 10 uA input |
+| cunis_trim_ref | spice/cunis_trim_ref.spice | 1/4 replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
 | cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
-| cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted 0.26 uA units steered between the folding nodes, and the calibration unit |
-| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates, tie and output-reset switches |
+| cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
+| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with half-size dummies on sum, tie and output-reset switches, 0.67 pF of MIM load on out |
 | cunis_clockgen | spice/cunis_clockgen.spice | non-overlapping phases and their delayed versions, phi2 held low during calibration |
 | cunis_comparator | spice/cunis_comparator.spice | StrongARM latch with a NAND SR latch |
-| cunis_cal | rtl/cunis_cal.sv | calibration sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| cunis_cal | rtl/cunis_cal.sv | calibration sequencer with reset synchroniser and trim_load, co-simulated in ngspice through d_cosim |
 
 The filter is a parasitic-insensitive lossy integrator. Charge conservation on the summing node
 gives (C2 + C3) y(n) = C2 y(n-1) + C1 u(n), with u = vin - vref and y = vout - vref, so the DC
 gain is C1/C3 = 1.5 and the pole is C2/(C2 + C3) = 15/17, a -3 dB corner of 199 kHz at 10 MHz.
 An OTA offset Vos appears at the input as (1 + C3/C1) Vos.
 
-During calibration the tie switch holds the summing node at vref, phi2 is held low, and the OTA
-integrates its own offset into C2 and the load. For each bit from the MSB the sequencer sets the
-trial bit, resets the output for one cycle, integrates for 8 cycles and strobes the comparator.
-The bit is kept when vout stays below vref. One extra DAC unit on fold_n during the search makes
-the residual lie within half a step once it is removed. Calibration ends 64 clock cycles after
-reset release with cal_done high.
+### Calibration
+
+rst_n is released through a two-stage synchroniser. With trim_load low at release, the tie switch
+holds the summing node at vref, phi2 is held low, and the OTA integrates its own offset into C2
+and the load. For each bit from the MSB the sequencer sets the trial bit, resets the output for
+one cycle, integrates for 8 cycles and strobes the comparator. The bit is kept when vout stays
+below vref. One extra DAC unit on fold_n during the search makes the residual lie within half a
+step once it is removed. cal_done rises 65.9 cycles after the rst_n pin is released.
+
+With trim_load high at release, the sequencer loads trim_in[5:0], skips the search and raises
+cal_done 3.5 cycles after release (cal_logic bench, schematic of the buffers, tt). Firmware can
+store a code found once and restore it later.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vin | input | 0.7 to 1.1 V from the RSSI stage |
+| vref | input | 0.9 V reference |
+| ibias | input | 10 uA into the IP |
+| clk | input | 10 MHz |
+| rst_n | input | reset, low active; calibration starts at release |
+| trim_load | input | high at release: restore trim_in instead of searching |
+| trim_in[5:0] | input | stored trim code |
+| vout | output | filtered output, 0.6 to 1.2 V into 1 pF |
+| cal_done | output | high once the trim is set |
+| trim[5:0] | output | trim code in use |
+
+### Trim reference
+
+The trim must cancel a threshold mismatch, which is a nearly fixed voltage, so the step referred
+to the OTA input is made proportional to 1/gm of the input pair times a fixed voltage.
+cunis_trim_ref is a quarter of the OTA front end: one input-pair finger a side, a quarter of the
+tail, and folding sources and cascodes at the OTA's current densities, so both replica drains sit
+at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken from 30 equal
+res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
+47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
+0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
+every corner (trim bench, extracted core).
 
 ## Verification
 
 Benches are plain ngspice decks under benches/. Those in which the logic acts include
 benches/fixture.spice, which ramps the supply with rst_n low and runs cunis_cal through d_cosim.
-tools/measure.py reads the waveforms that the decks write and prints the figures that need a fit or
-an average over whole clock periods. Its tests are in tests/.
+tools/measure.py reads the waveforms that the decks write and prints the figures that need a fit
+or an average over whole clock periods. Its tests are in tests/.
 
 | Bench | Figures | Method |
 |---|---|---|
 | channel | corner_khz, cal_cycles, supply_ua | power-up, calibration, 0.7 to 1.1 V step; first-order fit of period means after the step |
-| offset | offset_mv, offset_pretrim_mv | input at vref; each offset extrapolated from two period means ten cycles apart |
+| offset | offset_mv, offset_pretrim_mv, cal_null_code, unseen_mv | input at vref; each offset is the final value of a first-order fit to twelve period means; the search ramps give the code at which calibration sees zero, and unseen_mv is the filter-mode offset at the kept code less what that code predicts |
 | gain | dc_gain | logic held in reset, settled output at 0.7 and 1.1 V |
 | settle | settle_ns | first integrating phase after a full-scale step, to 0.1% of that phase's step |
-| loop | pm_deg | OTA loop in the integrating phase with the switch network |
-| trim | range_mv | signed trim range at the filter input |
+| loop | pm_deg, pm_phi1_deg | OTA loop with the switch network, in the integrating and the holding phase |
+| trim | range_mv, step_drift_pct, step_error_steps | signed trim range at the filter input; the 64 codes at -40 C and the end codes at 85 C in one run |
+| drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |
 | noise | noise_uv | integrated output noise referred to the input, an estimate from .noise |
+
+The drift bench prints a bench diode's voltage in each transient (0.726 V at -40 C, 0.480 V at
+85 C), which shows that the temperature change took effect, and fails unless cal_done is low at
+the second reset release and the restored code is on the trim pins at the end.
 
 ### Block benches
 
 These benches have no row of their own and are run by hand with `signoff sim signoff/cunis.toml
-BENCH --corner CORNER`. The figures are from the schematic, at tt unless a corner is named.
+BENCH --corner CORNER`. The figures are from the first channel's schematic at tt unless a corner
+is named, and have not been rerun since, except where the row says so.
 
 | Bench | Figures |
 |---|---|
-| ota | open-loop gain 69.4 dB at vout = 0.6 V and 68.8 dB at 1.2 V (62.8 dB at 1.2 V at ss_hot), 276 uA with the DAC and bias, folding pole 316 MHz |
-| switches, ss_cold | tie 76.6 Ohm, vref and sum gates 948 to 981 Ohm, vin and out gates 1267 Ohm at most over their ranges, out_rst 326 Ohm |
+| ota | open-loop gain 68.65 dB at vout = 0.6 V and 68.26 dB at 1.2 V, gm 1.093 mS, 336 uA with the DAC, bias and trim reference (schematic, this revision) |
+| switches, ss_cold | tie 229 Ohm (this revision); vref and sum gates 948 to 981 Ohm, vin and out gates 1267 Ohm at most over their ranges, out_rst 326 Ohm (first channel) |
 | clockgen | non-overlap 1.88 ns, phi2 46.6 ns wide, phi1d 1.47 ns after phi1, phi2 held at 1.5 mV during calibration, 12 uA |
 | comparator | +/-30 uV resolved in 1.11 ns, idle current 3.7 nA, kickback 12.5 mV on a 50 Ohm, 1 pF source |
-| settle, tt | 17.2 ns to 0.1% of a 68 mV phase step |
+| cal_logic | 65.9 cycles to cal_done with release 10 ns after an edge and 65.1 with release 5 ns before one; code 22 restored 3.5 cycles after release (this revision) |
 
 ### Run times
 
-The first runs at tt were timed with `/usr/bin/time` around `signoff sim signoff/cunis.toml BENCH
---corner tt`, one ngspice thread each, on an 8-core design machine.
-
-| Bench | Simulated | CPU a run |
-|---|---|---|
-| channel | 14 us, logic acting | 322 s |
-| offset | 11.2 us, logic acting | 262 s |
-
-The whole `signoff run` (4 corners of each row, 20 mismatch samples of offset) spent 1008 s in
-the spec check with `-j 8`. A whole `bash .ci/run` on a clean clone took 1210 s of wall time on
-the same 8-core machine.
+The whole `signoff run signoff/cunis.toml -j 6` of this revision took 38 minutes of wall time
+and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
-findings of the plan and the runs that cover them are in doc/design_review.rst.
+findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
+the crossings of the specification's ranges are in doc/crossings.md.
