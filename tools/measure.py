@@ -127,20 +127,27 @@ def settled_means(time, values, edges, share=0.25, guard=0.02):
 
 # FIRST-ORDER RESPONSE
 
+def _line(abscissae, ordinates):
+    """Least-squares (slope, intercept)."""
+    count = len(abscissae)
+    mean_x, mean_y = sum(abscissae) / count, sum(ordinates) / count
+    spread = sum((x - mean_x) ** 2 for x in abscissae)
+    if spread == 0:
+        raise MeasureError("a line needs two distinct abscissae")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(abscissae, ordinates)) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def fit_first_order(sequence):
     """Fit y(k) = final + (y(0) - final) p^k by least squares on y(k+1) = p y(k) + c. Returns (final, p)."""
     if len(sequence) < 4:
         raise MeasureError(f"a first-order fit needs four readings or more, not {len(sequence)}")
-    before, after = sequence[:-1], sequence[1:]
-    count = len(before)
-    mean_before, mean_after = sum(before) / count, sum(after) / count
-    spread = sum((x - mean_before) ** 2 for x in before)
-    if spread == 0:
+    if max(sequence[:-1]) == min(sequence[:-1]):
         raise MeasureError("the readings do not move, so no pole can be fitted")
-    pole = sum((x - mean_before) * (y - mean_after) for x, y in zip(before, after)) / spread
+    pole, intercept = _line(sequence[:-1], sequence[1:])
     if not 0 < pole < 1:
         raise MeasureError(f"the fitted pole {pole:.4g} is not a settling one")
-    return (mean_after - pole * mean_before) / (1 - pole), pole
+    return intercept / (1 - pole), pole
 
 
 def settled_value(sequence, floor=20e-6):
@@ -249,17 +256,6 @@ def search_ramps(data, level, edges, release, done):
     if len(trials) < 2:
         raise MeasureError(f"the calibration search shows {len(trials)} integrations")
     return trials
-
-
-def _line(abscissae, ordinates):
-    """Least-squares (slope, intercept)."""
-    count = len(abscissae)
-    mean_x, mean_y = sum(abscissae) / count, sum(ordinates) / count
-    spread = sum((x - mean_x) ** 2 for x in abscissae)
-    if spread == 0:
-        raise MeasureError("a line needs two distinct abscissae")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(abscissae, ordinates)) / spread
-    return slope, mean_y - slope * mean_x
 
 
 def null_code(trials):

@@ -167,7 +167,9 @@ at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken fro
 res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
 47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
 0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
-every corner (trim bench, extracted core).
+every corner (trim bench, extracted core). The replica devices keep their drains above their gates
+at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V at ss, -40 C
+(ss_cold run), which is a conservative bound for saturation.
 
 ## Verification
 
