@@ -201,4 +201,7 @@ the extracted core unless a run is named, and the README gives the full table.
      - The co-simulation stopped on the shim's time check at ff, 1.62 V, 85 C, sample 15.
      - serious
      - 100 ps time precision in the co-simulated RTL.
-     - the make target mismatch (offset at ff_hot_low, 16 samples, sample 15 among them)
+     - The first channel's deck of that sample (seed 15) stopped with the 1 ps precision and
+       ran clean with 100 ps, with the same code (36) and offset (-1.360 against -1.364 mV).
+       The make target mismatch reruns it on this revision (offset at ff_hot_low, 16
+       samples).

@@ -201,7 +201,8 @@ is named, and have not been rerun since, except where the row says so.
 
 | Bench | Figures |
 |---|---|
-| ota | open-loop gain 68.65 dB at vout = 0.6 V and 68.26 dB at 1.2 V, gm 1.093 mS, 336 uA with the DAC, bias and trim reference (schematic, this revision) |
+| ota | open-loop gain 68.65 dB at vout = 0.6 V and 68.26 dB at 1.2 V, gm 1.093 mS, folding pole 333 MHz, 336 uA with the DAC, bias and trim reference (`--schematic`, this revision) |
+| ota, corners | gain at vout = 1.2 V: 62.4 dB at ss_hot and 61.8 dB at fs_hot, below the plan's 66 dB; 67.1 dB at ss_cold and 69.3 dB at ff_cold (`--schematic`, this revision). dc_gain is still met at every corner |
 | switches, ss_cold | tie 229 Ohm (this revision); vref and sum gates 948 to 981 Ohm, vin and out gates 1267 Ohm at most over their ranges, out_rst 326 Ohm (first channel) |
 | clockgen | non-overlap 1.88 ns, phi2 46.6 ns wide, phi1d 1.47 ns after phi1, phi2 held at 1.5 mV during calibration, 12 uA |
 | comparator | +/-30 uV resolved in 1.11 ns, idle current 3.7 nA, kickback 12.5 mV on a 50 Ohm, 1 pF source |
