@@ -23,6 +23,9 @@ dtherm therm 0 thermometer
 
 .save v(clk) v(vout) v(vref) v(vdd) v(rst_n) v(cal_done) v(therm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
+* The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
+* so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
+.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
