@@ -1,26 +1,11 @@
 import pytest
 
 import measure
+from test_measure import PERIOD, POINTS, VDD, VREF, clock, first_order, write
 
-PERIOD = 100e-9
-POINTS = 20
-VDD = 1.8
-VREF = 0.9
 RELEASE = 3.0125e-6
 DONE = 3.4525e-6
 NAMES = ["clk", "vout", "vref", "rst_n", "cal_done", "held_code", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-
-
-def _index(moment):
-    return round(moment / (PERIOD / POINTS))
-
-
-def _settling(final, initial, pole, since, moment):
-    if moment < since:
-        return initial
-    jump = POINTS * 3 // 4
-    steps = (_index(moment) - jump) // POINTS - (_index(since) - jump) // POINTS
-    return final + (initial - final) * pole ** steps
 
 
 def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False):
@@ -29,8 +14,8 @@ def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False
 
     def output(moment):
         if moment < DONE:
-            return _settling(pre, 0.02, 15 / 17, 0.5025e-6, moment)
-        return _settling(post, pre, 15 / 17, DONE, moment)
+            return first_order(pre, 0.02, 15 / 17, 0.5025e-6, moment)
+        return first_order(post, pre, 15 / 17, DONE, moment)
 
     def bit(place, moment):
         code = final_code if moment > DONE else 32
@@ -38,7 +23,7 @@ def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False
 
     columns = {
         "time": time,
-        "clk": [VDD if _index(moment) % POINTS < POINTS // 2 else 0.0 for moment in time],
+        "clk": [clock(moment) for moment in time],
         "vout": [VREF + output(moment) for moment in time],
         "vref": [VREF] * len(time),
         "rst_n": [VDD if moment > RELEASE else 0.0 for moment in time],
@@ -47,9 +32,7 @@ def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False
     }
     for place in range(6):
         columns[f"trim{place}"] = [bit(place, moment) for moment in time]
-    path = tmp_path / "drift.dat"
-    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())) + "\n")
-    return measure.load(path, NAMES)
+    return measure.load(write(tmp_path / "drift.dat", columns), NAMES)
 
 
 def test_drift_reads_the_offset_after_the_load_referred_to_the_input(tmp_path):

@@ -208,6 +208,42 @@ is named, and have not been rerun since, except where the row says so.
 | comparator | +/-30 uV resolved in 1.11 ns, idle current 3.7 nA, kickback 12.5 mV on a 50 Ohm, 1 pF source |
 | cal_logic | 65.9 cycles to cal_done with release 10 ns after an edge and 65.1 with release 5 ns before one; code 22 restored 3.5 cycles after release (this revision) |
 
+### Runs outside CI
+
+These make targets run outside CI, and their results are recorded here with their run folders
+under build/sweeps. They ran on this revision's extracted core and schematics, with the default
+ngspice tolerances that the benches had until the tolerance check below (so each offset can be
+off by about 0.07 mV), and with the default seeds unless named.
+
+| Run | What | Result |
+|---|---|---|
+| crossings_blocks, crossings_offset | block benches and offset at seven crossings | every row met, see doc/crossings.md |
+| offset_fs_hot | offset, 20 samples at fs_hot | worst 0.45 mV after calibration (sample 4), pre-trim sigma 3.50 mV |
+| offset_ss_hot | offset, 20 samples at ss_hot | worst 0.61 mV (sample 15), pre-trim sigma 3.49 mV |
+| offset_ff_cold | offset, 20 samples at ff_cold | worst 0.88 mV (sample 3), pre-trim sigma 3.57 mV |
+| drift_hot_to_cold | drift calibrated at 85 C and read at -40 C, 10 samples at tt, reltol 1e-4 | DRIFT_REVERSE_RESULT |
+| offset_tt_seed2, offset_ff_hot_low | 20 samples at tt with seed 2; 16 samples at ff, 1.62 V, 85 C | not run for this revision |
+| drift, 20 samples each way | `make drift` | not run for this revision; the drift row in CI covers cold to hot over 10 samples |
+
+The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
++0.74 mV over the 20 samples at ff_cold and up to +0.61 mV at tt, against the plan's 0.45 mV line.
+It takes the step from the two filter readings, or the nominal step where the kept code stays at
+100000, so part of the spread is the step's own. Every offset after calibration stayed within
+0.88 mV. signoff/pending lists it.
+
+The worst offset sample of the mismatch run at tt (sample 3, default tolerances) was rerun by hand
+with tighter tolerances from its run folder:
+
+| Tolerances | offset_mv | CPU time |
+|---|---|---|
+| default (reltol 1e-3, chgtol 1e-14) | 0.676 | 361 s |
+| reltol 1e-4 | 0.616 | 620 s |
+| chgtol 1e-16 | 0.606 | 750 s |
+| reltol 1e-4 and chgtol 1e-16 | 0.606 | 1352 s |
+
+The figure moved by 0.07 mV, more than 0.05 mV, so the offset, channel and drift benches now run
+at reltol 1e-4, which lands within 0.01 mV of the tightest run for 1.7 times the CPU time.
+
 ### Run times
 
 The whole `signoff run signoff/cunis.toml -j 6` of this revision took 38 minutes of wall time

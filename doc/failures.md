@@ -104,3 +104,8 @@ Figures are from the schematic at the corner named.
 - **DC sweeps of the core went through gmin stepping at every point.** Under ngbehavior=hsa a sweep
   of the trim code did not converge from the previous point, which made 3 x 64 points take 48 s. The
   trim bench sweeps the 64 codes at -40 C only and takes the end codes at 85 C.
+- **Offset readings carried 0.07 mV of numerical error.** The worst sample of the mismatch run at tt
+  (sample 3) read 0.676 mV at the default tolerances and 0.606 mV with reltol = 1e-4 and
+  chgtol = 1e-16. chgtol alone gave 0.606 mV and reltol alone 0.616 mV. The offset, channel and drift
+  benches now run at reltol = 1e-4, the cheaper of the two (1.7 times the CPU time against 2.1 times
+  for chgtol and 3.7 times for both).
