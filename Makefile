@@ -50,8 +50,8 @@ CROSSINGS := ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,ff_rc_high,ss_rc_low
 
 drift: build
 	mkdir -p $(SWEEPS)
-	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/drift_cold_to_hot > $(SWEEPS)/drift_cold_to_hot.log
-	-signoff sim $(SIGNOFF_CONFIG) drift --corner tt --samples $(SAMPLES) -j $(JOBS) --at reverse=1 --out $(SWEEPS)/drift_hot_to_cold > $(SWEEPS)/drift_hot_to_cold.log
+	-signoff sim sweeps/drift.toml drift --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/drift_cold_to_hot > $(SWEEPS)/drift_cold_to_hot.log
+	-signoff sim sweeps/drift.toml drift --corner tt --samples $(SAMPLES) -j $(JOBS) --at reverse=1 --out $(SWEEPS)/drift_hot_to_cold > $(SWEEPS)/drift_hot_to_cold.log
 
 mismatch: build
 	mkdir -p $(SWEEPS)

@@ -203,5 +203,5 @@ the extracted core unless a run is named, and the README gives the full table.
      - 100 ps time precision in the co-simulated RTL.
      - The first channel's deck of that sample (seed 15) stopped with the 1 ps precision and
        ran clean with 100 ps, with the same code (36) and offset (-1.360 against -1.364 mV).
-       The make target mismatch reruns it on this revision (offset at ff_hot_low, 16
-       samples).
+       The make target mismatch reruns it on the drawn core (offset at ff_hot_low, 16
+       samples), which has not been run for this revision.

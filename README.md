@@ -56,7 +56,7 @@ Rows of the project's own, from the same run:
 | offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.31 mV | ff_cold | met |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C, 10 samples | 1.5 mV or less | 0.56 mV | tt, sample 4 | met |
+| drift, calibrated at -40 C and read at 85 C, 10 samples | 1.5 mV or less | 0.56 mV | tt, sample 4 | met at the default tolerances; now outside CI (`make drift`) |
 
 The run ends SIGNOFF OPEN: the model, the logic bench and reset test and the flow are not built
 yet, and signoff/pending lists them. The planted fault dac_polarity (the DAC's steering pairs on
@@ -99,7 +99,7 @@ The plot is written by `make plots`.
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml and signoff/cunis.toml |
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
 | `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
-| `make drift` | the drift bench both ways over 20 samples |
+| `make drift` | the drift row (sweeps/drift.toml) both ways over 20 samples |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog with libvvp, Verilator and
 g++ (the drift bench runs the logic's Verilator build, because Icarus cannot restart inside one
@@ -221,9 +221,8 @@ off by about 0.07 mV), and with the default seeds unless named.
 | offset_fs_hot | offset, 20 samples at fs_hot | worst 0.45 mV after calibration (sample 4), pre-trim sigma 3.50 mV |
 | offset_ss_hot | offset, 20 samples at ss_hot | worst 0.61 mV (sample 15), pre-trim sigma 3.49 mV |
 | offset_ff_cold | offset, 20 samples at ff_cold | worst 0.88 mV (sample 3), pre-trim sigma 3.57 mV |
-| drift_hot_to_cold | drift calibrated at 85 C and read at -40 C, 10 samples at tt, reltol 1e-4 | DRIFT_REVERSE_RESULT |
 | offset_tt_seed2, offset_ff_hot_low | 20 samples at tt with seed 2; 16 samples at ff, 1.62 V, 85 C | not run for this revision |
-| drift, 20 samples each way | `make drift` | not run for this revision; the drift row in CI covers cold to hot over 10 samples |
+| drift, 20 samples each way | `make drift` | not run for this revision at reltol 1e-4; the sign-off run above met the row from cold to hot over 10 samples at the default tolerances, and a run of hot to cold was stopped before its first sample ended, to leave the machine to CI |
 
 The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
 +0.74 mV over the 20 samples at ff_cold and up to +0.61 mV at tt, against the plan's 0.45 mV line.
@@ -243,6 +242,10 @@ with tighter tolerances from its run folder:
 
 The figure moved by 0.07 mV, more than 0.05 mV, so the offset, channel and drift benches now run
 at reltol 1e-4, which lands within 0.01 mV of the tightest run for 1.7 times the CPU time.
+In the sign-off runs the offset runs then took about 15 CPU-minutes each, 2.5 times as long as
+before, and a drift run about twice that. The drift row, with its ten samples of two transients,
+would have put CI near its two-hour limit, so it moved from signoff/cunis.toml into
+sweeps/drift.toml and `make drift`. The locked rows keep their samples in CI.
 
 ### Run times
 
