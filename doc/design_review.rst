@@ -101,7 +101,8 @@ A second reading of the plan found two more cases.
      - The DAC unit current comes from cunis_trim_ref, a replica of the input pair whose
        gates sit vref/30 apart, so the step follows the pair's gm (R19, R20).
      - trim bench, rows trim_drift (every corner) and trim_range; drift bench, row drift
-       (10 samples at tt) and the make target drift (both directions, 20 samples)
+       (sweeps/drift.toml, the make target drift, both directions over 20 samples; met over
+       10 samples from -40 to 85 C at the default tolerances, not yet run at reltol 1e-4)
    * - R12
      - Opening the tie switch leaves charge on C2, so y does not start from zero after
        calibration and the reading y(n)/(1 - p^n) is wrong. The offset bench shows the

@@ -24,8 +24,10 @@ a code found at one temperature still holds at the other end of the range.
 
 ## Results
 
-Every figure in this table comes from one `signoff run signoff/cunis.toml -j 6` of this revision
-(build/signoff/cunis), at the five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V,
+Every figure in this table comes from one `signoff run signoff/cunis.toml -j 6` of this revision's
+design (build/signoff/cunis), run at the default ngspice tolerances before the offset, channel and
+drift benches moved to reltol 1e-4 (see the tolerance check below), at the five corners of the
+locked table: tt (1.8 V, 27 C), ss_hot (1.62 V,
 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core
 is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their
 schematics with estimated wire loads. signoff labels a row "met on the schematic" where any block
