@@ -16,7 +16,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="channel.dat written by the channel bench")
     parser.add_argument("image", help="PNG to write")
-    parser.add_argument("--label", default="schematic, tt (1.8 V, 27 C), signoff sim channel")
+    parser.add_argument("--label", default="core extracted, other blocks schematic, tt (1.8 V, 27 C)")
     arguments = parser.parse_args(argv)
     try:
         data = measure.load(arguments.data, ["clk", "vsource", "vout", "vref", "rst_n", "cal_done", "cal_en"])

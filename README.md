@@ -27,11 +27,11 @@ a code found at one temperature still holds at the other end of the range.
 Every figure in this table comes from one `signoff run signoff/cunis.toml -j 6` of this revision's
 design (build/signoff/cunis), run at the default ngspice tolerances before the offset, channel and
 drift benches moved to reltol 1e-4 (see the tolerance check below), at the five corners of the
-locked table: tt (1.8 V, 27 C), ss_hot (1.62 V,
-85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core
-is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their
-schematics with estimated wire loads. signoff labels a row "met on the schematic" where any block
-of the run is a schematic. The worst corner or sample is named.
+locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
+-40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its extracted layout (Magic,
+capacitance only), and the other blocks from their schematics with estimated wire loads. signoff
+labels a row "met on the schematic" where any block of the run is a schematic. The worst corner or
+sample is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -64,9 +64,13 @@ The run ends SIGNOFF OPEN: the model, the logic bench and reset test and the flo
 yet, and signoff/pending lists them. The planted fault dac_polarity (the DAC's steering pairs on
 the opposite folding nodes, in the schematic and the layout) turns trim_range negative and is
 caught. The trim step spreads more over the mismatch run than the plan allows, which is listed
-in signoff/pending (trim_step_spread) with its three attempts.
+in signoff/pending (trim_step_spread) with its three attempts. Over the 20 samples the worst step error has a mean of 0.10 step and a
+sigma of 0.055 step, so its three-sigma value (0.27 step) is just above the plan's aim of 0.25.
 
 ![Channel bench at tt](doc/plots/channel.png)
+
+The plot is the channel bench at tt from the same run, drawn by tools/plot_channel.py (`make sim`
+reruns the bench and redraws it).
 
 ### Core layout
 
