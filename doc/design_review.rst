@@ -168,7 +168,7 @@ the extracted core unless a run is named, and the README gives the full table.
      - The replica is a 1/4 copy of the OTA front end with folding sources and cascodes,
        so both drains sit at the folding-node voltage; a cascoded mirror feeds vdac.
      - trim bench (replica drain-gate margin 0.54 V at ss, -40 C and 0.87 V at ff, 85 C
-       on the schematic)
+       on the extracted core)
    * - R20
      - DAC units and their diode sat about 1 V apart in drain voltage.
      - serious
