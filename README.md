@@ -249,7 +249,7 @@ with tighter tolerances from its run folder:
 The figure moved by 0.07 mV, more than 0.05 mV, so the offset, channel and drift benches now run
 at reltol 1e-4, which lands within 0.01 mV of the tightest run for 1.7 times the CPU time.
 In the sign-off runs the offset runs then took about 15 CPU-minutes each, 2.5 times as long as
-before, and a drift run about twice that. The drift row, with its ten samples of two transients,
+before, and a drift run longer still. The drift row, with its ten samples of two transients,
 would have put CI near its two-hour limit, so it moved from signoff/cunis.toml into
 sweeps/drift.toml and `make drift`. The locked rows keep their samples in CI.
 
