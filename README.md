@@ -258,6 +258,13 @@ sweeps/drift.toml and `make drift`. The locked rows keep their samples in CI.
 The whole `signoff run signoff/cunis.toml -j 6` of this revision took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
 
+A whole `bash .ci/run` on a clean clone of the final configuration (reltol 1e-4, no drift row)
+took 61 minutes of wall time on the same 8-core machine, above the 30-minute aim, and ended
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/cunis.toml with only the five
+unbuilt rows open. Its figures at reltol 1e-4 match the table above within 0.06 mV: offset
+0.37 mV worst (ss_cold), offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV
+(ff_cold), and the other rows as above.
+
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
 the crossings of the specification's ranges are in doc/crossings.md.
