@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the channel, with its cause and the fix that was kept.
-Figures are from the schematic at the corner named.
+Figures are from the schematic at the corner named, except the offset readings of the tolerance
+check, which come from the extracted core (mismatch run at tt, sample 3).
 
 ## Core
 
