@@ -101,8 +101,9 @@ A second reading of the plan found two more cases.
      - The DAC unit current comes from cunis_trim_ref, a replica of the input pair whose
        gates sit vref/30 apart, so the step follows the pair's gm (R19, R20).
      - trim bench, rows trim_drift (every corner) and trim_range; drift bench, row drift
-       (sweeps/drift.toml, the make target drift, both directions over 20 samples; met over
-       10 samples from -40 to 85 C at the default tolerances, not yet run at reltol 1e-4)
+       (tt without mismatch, in CI) and row drift_samples (sweeps/drift.toml, make drift):
+       worst of 20 samples 0.68 mV from -40 to 85 C and 0.74 mV from 85 to -40 C, at
+       reltol 1e-4 on the extracted core (runs drift_cold_to_hot, drift_hot_to_cold)
    * - R12
      - Opening the tie switch leaves charge on C2, so y does not start from zero after
        calibration and the reading y(n)/(1 - p^n) is wrong. The offset bench shows the
@@ -204,5 +205,6 @@ the extracted core unless a run is named, and the README gives the full table.
      - 100 ps time precision in the co-simulated RTL.
      - The first channel's deck of that sample (seed 15) stopped with the 1 ps precision and
        ran clean with 100 ps, with the same code (36) and offset (-1.360 against -1.364 mV).
-       The make target mismatch reruns it on the drawn core (offset at ff_hot_low, 16
-       samples), which has not been run for this revision.
+       The make target mismatch reran it on the drawn core at reltol 1e-4 (run
+       offset_ff_hot_low, 16 samples): every sample ran to its end, sample 15 at code 33
+       and -0.06 mV, worst 0.42 mV.

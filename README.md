@@ -58,7 +58,7 @@ Rows of the project's own, from the same run:
 | offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.31 mV | ff_cold | met |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C, 10 samples | 1.5 mV or less | 0.56 mV | tt, sample 4 | met at the default tolerances; now outside CI (`make drift`) |
+| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.13 mV (clean-clone CI run, reltol 1e-4) | tt | met; 20 samples each way under Runs outside CI |
 
 The run ends SIGNOFF OPEN: the model, the logic bench and reset test and the flow are not built
 yet, and signoff/pending lists them. The planted fault dac_polarity (the DAC's steering pairs on
@@ -218,8 +218,11 @@ is named, and have not been rerun since, except where the row says so.
 
 These make targets run outside CI, and their results are recorded here with their run folders
 under build/sweeps. They ran on this revision's extracted core and schematics, with the default
-ngspice tolerances that the benches had until the tolerance check below (so each offset can be
-off by about 0.07 mV), and with the default seeds unless named.
+seeds unless named. crossings and the offset runs at ss_hot, ff_cold and fs_hot ran with the
+default ngspice tolerances that the benches had until the tolerance check below (so each offset
+can be off by about 0.07 mV); offset_tt_seed2, offset_ff_hot_low and both drift runs ran at
+reltol 1e-4, by the make targets' `signoff sim` commands with three or four cores each, side by
+side.
 
 | Run | What | Result |
 |---|---|---|
@@ -227,8 +230,10 @@ off by about 0.07 mV), and with the default seeds unless named.
 | offset_fs_hot | offset, 20 samples at fs_hot | worst 0.45 mV after calibration (sample 4), pre-trim sigma 3.50 mV |
 | offset_ss_hot | offset, 20 samples at ss_hot | worst 0.61 mV (sample 15), pre-trim sigma 3.49 mV |
 | offset_ff_cold | offset, 20 samples at ff_cold | worst 0.88 mV (sample 3), pre-trim sigma 3.57 mV |
-| offset_tt_seed2, offset_ff_hot_low | 20 samples at tt with seed 2; 16 samples at ff, 1.62 V, 85 C | not run for this revision |
-| drift, 20 samples each way | `make drift` | not run for this revision at reltol 1e-4; the sign-off run above met the row from cold to hot over 10 samples at the default tolerances, and a run of hot to cold was stopped before its first sample ended, to leave the machine to CI |
+| offset_tt_seed2 | offset, 20 samples at tt with seed 2, reltol 1e-4 | worst 0.68 mV after calibration (sample 20006), pre-trim sigma 3.51 mV and pre-trim offsets from -14.06 to +9.61 mV; unseen_mv from -0.29 to +0.68 mV |
+| offset_ff_hot_low | offset, 16 samples at ff, 1.62 V, 85 C, reltol 1e-4, which reruns the co-simulation case of R25 on the drawn core | every sample ran to its end with no time-reversal stop; worst 0.42 mV after calibration (sample 3), sample 15 at code 33 and -0.06 mV, pre-trim sigma 3.25 mV |
+| drift_cold_to_hot | drift row, calibrated at -40 C and read at 85 C, nominal and 20 samples at tt, reltol 1e-4 | nominal 0.13 mV, worst sample 0.68 mV (sample 15), codes 16 to 52 |
+| drift_hot_to_cold | the same with `reverse=1`, calibrated at 85 C and read at -40 C | nominal 0.27 mV, worst sample 0.74 mV (sample 3), codes 16 to 51 |
 
 The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
 +0.74 mV over the 20 samples at ff_cold and up to +0.61 mV at tt, against the plan's 0.45 mV line.
@@ -249,9 +254,10 @@ with tighter tolerances from its run folder:
 The figure moved by 0.07 mV, more than 0.05 mV, so the offset, channel and drift benches now run
 at reltol 1e-4, which lands within 0.01 mV of the tightest run for 1.7 times the CPU time.
 In the sign-off runs the offset runs then took about 15 CPU-minutes each, 2.5 times as long as
-before, and a drift run longer still. The drift row, with its ten samples of two transients,
-would have put CI near its two-hour limit, so it moved from signoff/cunis.toml into
-sweeps/drift.toml and `make drift`. The locked rows keep their samples in CI.
+before, and a drift run about as long. Ten drift samples of two transients each would have added
+about 25 minutes to a CI of 61, so CI runs the drift row at tt without mismatch
+(signoff/cunis.toml), and its samples, 20 each way, run in sweeps/drift.toml (row drift_samples)
+and `make drift`. The locked rows keep their samples in CI.
 
 ### Run times
 
@@ -264,6 +270,12 @@ SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/cunis.toml with 
 unbuilt rows open. Its figures at reltol 1e-4 match the table above within 0.06 mV: offset
 0.37 mV worst (ss_cold), offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV
 (ff_cold), and the other rows as above.
+
+The clean-clone `bash .ci/run` of the revision that put the drift row back in CI at tt (commit
+eefd51b) exited 0 in 72 minutes, its first 25 minutes beside the four runs of offset_ff_hot_low:
+SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/cunis.toml with 15 of 20 rows met and
+the five unbuilt rows open, fault dac_polarity caught. Its figures: offset 0.37 mV (ss_cold),
+offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV (ff_cold), drift 0.13 mV (tt).
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
