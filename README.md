@@ -236,7 +236,8 @@ side.
 | drift_hot_to_cold | the same with `reverse=1`, calibrated at 85 C and read at -40 C | nominal 0.27 mV, worst sample 0.74 mV (sample 3), codes 16 to 51 |
 
 The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
-+0.74 mV over the 20 samples at ff_cold and up to +0.61 mV at tt, against the plan's 0.45 mV line.
++0.74 mV over the 20 samples at ff_cold, up to +0.61 mV at tt and +0.68 mV at tt with seed 2
+(offset_tt_seed2), against the plan's 0.45 mV line.
 It takes the step from the two filter readings, or the nominal step where the kept code stays at
 100000, so part of the spread is the step's own. Every offset after calibration stayed within
 0.88 mV. signoff/pending lists it.
