@@ -1,0 +1,135 @@
+// Real-number model of the CUNIS channel: SC network, OTA, trim DAC and comparator.
+
+`timescale 1ns / 1ps
+
+module cunis_filter #(
+  // CAPACITORS
+  parameter real C1 = 1.0e-12,        // input
+  parameter real C2 = 5.0e-12,        // integrating
+  parameter real C3 = 0.667e-12,      // damping
+  parameter real CP = 0.3e-12,        // summing node to ground
+  parameter real COUT = 1.9e-12,      // fixed load on vout, bench load included
+
+  // OTA
+  parameter real GAIN = 2000.0,       // DC gain, chord over the output range
+  parameter real GM = 1.15e-3,
+  parameter real IOUT = 80.0e-6,      // output current at full slew
+  parameter real VOUT_MIN = 0.15,
+  parameter real VOUT_MAX = 1.65,
+
+  // OFFSET AND TRIM, REFERRED TO THE OTA INPUT
+  parameter real PRETRIM = 0.0,       // at the reset code 32
+  parameter real STEP = 0.32e-3,      // per code, raising the code raises vout
+  parameter real CAL_UNIT = -0.16e-3, // added while cal_en is high
+
+  // CALIBRATION MODE
+  parameter real RTIE = 230.0,
+  parameter real COMP_OFFSET = 0.0,   // comparator, at vout
+
+  // CLOCK PHASES
+  parameter real NONOVERLAP = 2.0     // ns lost from each phase
+) (
+  input  logic       clk,
+  input  real        vin,
+  input  real        vref,
+  input  logic [5:0] trim,
+  input  logic       cal_en,
+  input  logic       out_rst,
+  input  logic       comp_clk,
+  output real        vout,
+  output logic       comp_out
+);
+
+  // DERIVED CONSTANTS
+  localparam real CTOTAL = C1 + C2 + C3 + CP;    // summing node while integrating
+  localparam real CHOLD = C2 + CP;               // summing node while holding
+  localparam real LOAD_INTEGRATE = COUT + (C2 + C3) * (C1 + CP) / CTOTAL;
+  localparam real LOAD_HOLD = COUT + C2 * CP / CHOLD;
+  localparam real TAU_INTEGRATE = LOAD_INTEGRATE * CTOTAL / ((C2 + C3) * GM);
+  localparam real TAU_HOLD = LOAD_HOLD * CHOLD / (C2 * GM);
+  localparam real LOAD_CAL = COUT + C2 * (1.0 + GM * RTIE);
+  localparam real TAU_CAL = GAIN * LOAD_CAL / GM;
+
+  // STATE
+  // y is vout and e the summing node, both against vref. charge is the charge of the island on
+  // the summing node, every plate taken against vref.
+  real  y = 0.0;
+  real  e;
+  real  charge = 0.0;
+  real  last_edge = 0.0;
+  real  elapsed;
+  logic was_cal = 1'b0;
+
+  assign vout = vref + y;
+
+  function automatic real offset();
+    return PRETRIM + (real'(trim) - 32.0) * STEP + (cal_en ? CAL_UNIT : 0.0);
+  endfunction
+
+  // First-order settling toward target over time t (s), slew-limited at IOUT into load.
+  function automatic real settle(input real start, input real target, input real tau,
+                                 input real load, input real t);
+    real rate, distance, slewing;
+    rate = IOUT / load;
+    distance = target - start;
+    if ((distance > 0.0 ? distance : -distance) <= rate * tau)
+      return target - distance * $exp(-t / tau);
+    slewing = ((distance > 0.0 ? distance : -distance) - rate * tau) / rate;
+    if (slewing >= t)
+      return start + (distance > 0.0 ? rate * t : -rate * t);
+    return target - (distance > 0.0 ? rate * tau : -rate * tau) * $exp(-(t - slewing) / tau);
+  endfunction
+
+  function automatic real clip(input real value);
+    if (value < VOUT_MIN - vref) return VOUT_MIN - vref;
+    if (value > VOUT_MAX - vref) return VOUT_MAX - vref;
+    return value;
+  endfunction
+
+  // Output at which the OTA balances the island: e = (charge + feedback y) / island and
+  // e = offset - y / GAIN.
+  function automatic real balance(input real feedback, input real island);
+    return (offset() - charge / island) / (feedback / island + 1.0 / GAIN);
+  endfunction
+
+  // PHASES
+  // Each clock edge closes the half period before it. Clock high is phi1 (hold, C1 samples vin),
+  // clock low is phi2 (C1 and C3 on the summing node).
+  always @(clk) begin
+    elapsed = ($realtime - last_edge) * 1.0e-9;
+    last_edge = $realtime;
+
+    if (cal_en) begin
+      if (out_rst)
+        y = 0.0;
+      else
+        y = clip(settle(y, GAIN * offset(), TAU_CAL, LOAD_CAL, elapsed));
+      was_cal = 1'b1;
+    end else begin
+      // the island forms as the tie opens, with C2 as out_rst left it
+      if (was_cal) begin
+        charge = -C2 * y;
+        was_cal = 1'b0;
+      end
+      if (clk) begin
+        // end of phi2, then C1 and C3 leave with their charge
+        y = clip(settle(y, balance(C2 + C3, CTOTAL), TAU_INTEGRATE, LOAD_INTEGRATE,
+                        elapsed - NONOVERLAP * 1.0e-9));
+        e = (charge + (C2 + C3) * y) / CTOTAL;
+        charge = charge - C1 * e - C3 * (e - y);
+      end else begin
+        // end of phi1, then C1 brings its sample of vin and C3 comes empty
+        y = clip(settle(y, balance(C2, CHOLD), TAU_HOLD, LOAD_HOLD,
+                        elapsed - NONOVERLAP * 1.0e-9));
+        charge = charge - C1 * (vin - vref);
+      end
+    end
+  end
+
+  // COMPARATOR
+  always @(posedge comp_clk)
+    comp_out <= (vout > vref + COMP_OFFSET);
+
+  initial comp_out = 1'b0;
+
+endmodule

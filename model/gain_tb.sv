@@ -1,0 +1,50 @@
+// DC gain of the model between the two ends of the input range.
+
+`timescale 1ns / 1ps
+
+module gain_tb;
+
+  parameter real C1 = 1.0e-12;
+  parameter real C2 = 5.0e-12;
+  parameter real C3 = 0.667e-12;
+  parameter real CP = 0.3e-12;
+  parameter real COUT = 1.9e-12;
+  parameter real GAIN = 2000.0;
+  parameter real GM = 1.15e-3;
+  parameter real IOUT = 80.0e-6;
+  parameter real PRETRIM = 0.0;
+  parameter real STEP = 0.32e-3;
+  parameter real CAL_UNIT = -0.16e-3;
+  parameter real VIN_LOW = 0.7;
+  parameter real VIN_HIGH = 1.1;
+  parameter integer CYCLES = 400;  // 50 time constants of the filter
+
+  logic clk = 1'b0;
+  real  vin = VIN_LOW;
+  real  vref = 0.9;
+  real  vout;
+  real  vout_low;
+  logic comp_out;
+
+  cunis_filter #(
+    .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .GM(GM), .IOUT(IOUT),
+    .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
+  ) filter (
+    .clk(clk), .vin(vin), .vref(vref), .trim(6'd32), .cal_en(1'b0), .out_rst(1'b0),
+    .comp_clk(1'b0), .vout(vout), .comp_out(comp_out)
+  );
+
+  always #50 clk = ~clk;
+
+  initial begin
+    repeat (CYCLES) @(posedge clk);
+    vout_low = vout;
+    vin = VIN_HIGH;
+    repeat (CYCLES) @(posedge clk);
+    $display("model.vout_low = %.6f", vout_low);
+    $display("model.vout_high = %.6f", vout);
+    $display("model.gain = %.6f", (vout - vout_low) / (VIN_HIGH - VIN_LOW));
+    $finish;
+  end
+
+endmodule
