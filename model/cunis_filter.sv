@@ -11,7 +11,9 @@ module cunis_filter #(
   parameter real COUT = 1.9e-12,      // fixed load on vout, bench load included
 
   // OTA
-  parameter real GAIN = 2000.0,       // DC gain, chord over the output range
+  parameter real GAIN = 3600.0,       // DC gain at vout = vref
+  parameter real BOW2 = 0.0,          // input for vout, square and cube terms (1/V, 1/V^2)
+  parameter real BOW3 = 0.0,
   parameter real GM = 1.15e-3,
   parameter real IOUT = 80.0e-6,      // output current at full slew
   parameter real VOUT_MIN = 0.15,
@@ -86,10 +88,21 @@ module cunis_filter #(
     return value;
   endfunction
 
+  // OTA input that holds vout at vref + y, offset aside
+  function automatic real drive(input real y);
+    return y / GAIN + BOW2 * y * y + BOW3 * y * y * y;
+  endfunction
+
   // Output at which the OTA balances the island: e = (charge + feedback y) / island and
-  // e = offset - y / GAIN.
+  // e = offset - drive(y). Newton's method from the linear answer.
   function automatic real balance(input real feedback, input real island);
-    return (offset() - charge / island) / (feedback / island + 1.0 / GAIN);
+    real y, slope;
+    y = (offset() - charge / island) / (feedback / island + 1.0 / GAIN);
+    repeat (6) begin
+      slope = feedback / island + 1.0 / GAIN + 2.0 * BOW2 * y + 3.0 * BOW3 * y * y;
+      y = y - ((charge + feedback * y) / island + drive(y) - offset()) / slope;
+    end
+    return y;
   endfunction
 
   // PHASES

@@ -9,7 +9,9 @@ module gain_tb;
   parameter real C3 = 0.667e-12;
   parameter real CP = 0.3e-12;
   parameter real COUT = 1.9e-12;
-  parameter real GAIN = 2000.0;
+  parameter real GAIN = 3600.0;
+  parameter real BOW2 = 0.0;
+  parameter real BOW3 = 0.0;
   parameter real GM = 1.15e-3;
   parameter real IOUT = 80.0e-6;
   parameter real PRETRIM = 0.0;
@@ -27,7 +29,7 @@ module gain_tb;
   logic comp_out;
 
   cunis_filter #(
-    .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .GM(GM), .IOUT(IOUT),
+    .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT),
     .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
   ) filter (
     .clk(clk), .vin(vin), .vref(vref), .trim(6'd32), .cal_en(1'b0), .out_rst(1'b0),
