@@ -95,6 +95,29 @@ trunks. Matching follows the schematic's finger groups:
 
 The plot is written by `make plots`.
 
+### Calibration logic layout
+
+flow/run.sh takes rtl/cunis_cal.sv through the stock OpenROAD flow (ORFS, platform sky130hd) to
+a routed design in build/flow, or in the run folder when signoff starts it, and prints the two
+figures of the flow bench. The flow times the logic at two Liberty corners, ss at 1.60 V and
+-40 C and ff at 1.95 V and -40 C, with the 5% derate of flow/constraint.sdc. At 1.60 V the cells
+are slower cold than hot, so the slow corner is the cold one. Port delays count from the
+registers' mean clock arrival, so timing repair runs once the clock tree is built
+(flow/post_cts.tcl).
+
+`signoff sim signoff/cunis.toml flow --corner tt` with two cores took 98 s and met both rows:
+
+| Check | slow | fast |
+|---|---|---|
+| setup | 9.990 ns | 9.981 ns |
+| hold | 0.490 ns | 0.123 ns |
+
+The detailed router left no DRC violation. The worst setup slack is that of the 10 ns bound from
+rst_n to its synchroniser, and register paths have more than 40 ns to spare. The block has 194
+cells on a die of 68.8 um by 68.8 um, and the KLayout DRC deck of ORFS finds nothing in its GDS.
+These two rows have not yet been through a whole `signoff run`, so the table above still lists
+them as not built.
+
 ## Use
 
 | Command | What it does |
@@ -106,11 +129,13 @@ The plot is written by `make plots`.
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
 | `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
 | `make drift` | the drift row (sweeps/drift.toml) both ways over 20 samples |
+| `bash flow/run.sh` | takes cunis_cal through the OpenROAD flow into build/flow and prints its worst slack and routing violations |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog with libvvp, Verilator and
 g++ (the drift bench runs the logic's Verilator build, because Icarus cannot restart inside one
-ngspice run), the klayout Python module, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on the design machines. `signoff` runs every bench of
+ngspice run), the klayout Python module, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME` for the logic's layout, and `signoff`, the sign-off command installed on the
+design machines. `signoff` runs every bench of
 signoff/cunis.toml at the corners of the locked table and holds each figure to its row, and for
 signoff/core.toml also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed
 off. Rows that are not met yet, and parts of the specification that are not built yet, are listed
