@@ -3,26 +3,27 @@
 `timescale 1ns / 1ps
 
 module cunis_filter #(
+  // Defaults are the model bench's figures at tt on the extracted core.
   // CAPACITORS
   parameter real C1 = 1.0e-12,        // input
   parameter real C2 = 5.0e-12,        // integrating
-  parameter real C3 = 0.667e-12,      // damping
-  parameter real CP = 0.3e-12,        // summing node to ground
-  parameter real COUT = 1.9e-12,      // fixed load on vout, bench load included
+  parameter real C3 = 0.6667e-12,     // damping
+  parameter real CP = 0.059e-12,      // summing node to ground
+  parameter real COUT = 1.79e-12,     // fixed load on vout, bench load included
 
   // OTA
-  parameter real GAIN = 3600.0,       // DC gain at vout = vref
+  parameter real GAIN = 3750.0,       // DC gain at vout = vref
   parameter real BOW2 = 0.0,          // input for vout, square and cube terms (1/V, 1/V^2)
   parameter real BOW3 = 0.0,
-  parameter real GM = 1.15e-3,
-  parameter real IOUT = 80.0e-6,      // output current at full slew
+  parameter real GM = 1.094e-3,
+  parameter real IOUT = 52.6e-6,      // output current at full slew
   parameter real VOUT_MIN = 0.15,
   parameter real VOUT_MAX = 1.65,
 
   // OFFSET AND TRIM, REFERRED TO THE OTA INPUT
   parameter real PRETRIM = 0.0,       // at the reset code 32
-  parameter real STEP = 0.32e-3,      // per code, raising the code raises vout
-  parameter real CAL_UNIT = -0.16e-3, // added while cal_en is high
+  parameter real STEP = 0.319e-3,     // per code, raising the code raises vout
+  parameter real CAL_UNIT = -0.159e-3, // added while cal_en is high
 
   // CALIBRATION MODE
   parameter real RTIE = 230.0,

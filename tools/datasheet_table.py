@@ -1,0 +1,84 @@
+"""Electrical characteristics for the datasheet from signoff's spec/values.csv."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+# row: (parameter, conditions)
+ROWS = {
+    "dc_gain": ("DC gain, 0.7 to 1.1 V input", "every corner"),
+    "channel": ("Corner frequency, from the step response", "every corner"),
+    "offset": ("Offset after calibration, at the input, magnitude", "every corner"),
+    "offset_mismatch": ("Offset after calibration, magnitude", "tt, 20 mismatch samples"),
+    "offset_pretrim": ("Offset before calibration, magnitude", "every corner"),
+    "offset_pretrim_mismatch": ("Offset before calibration, sigma", "tt, 20 mismatch samples"),
+    "drift": ("Offset after a -40 to 85 C change with the code held", "tt"),
+    "settling": ("Settling to 0.1% of the first phase step", "ss corners"),
+    "phase_margin": ("Phase margin, integrating phase", "every corner"),
+    "phase_margin_phi1": ("Phase margin, holding phase", "every corner"),
+    "cal_done": ("Reset release to cal_done", "every corner"),
+    "trim_range": ("Trim range at the input, signed", "every corner"),
+    "supply_current": ("Supply current, filter mode", "tt"),
+    "noise": ("Input noise, estimate from .noise", "every corner"),
+    "model_gain": ("Model DC gain against the transistors'", "every corner"),
+}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values.csv")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: garbled value in {line}") from None
+            values.setdefault(line["row"], []).append((line["where"], value, line["unit"], line["netlist"]))
+    return values
+
+
+def summary(entries):
+    """Least, typical (tt alone) and greatest, with where each extreme lies."""
+    least = min(entries, key=lambda entry: entry[1])
+    greatest = max(entries, key=lambda entry: entry[1])
+    typical = [entry[1] for entry in entries if entry[0] == "tt"]
+    return least, (typical[0] if typical else None), greatest
+
+
+def table(values, run):
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
+    for row, (parameter, conditions) in ROWS.items():
+        if row not in values:
+            lines.append(f"| {parameter} | {conditions} | | | | | not in {run} |")
+            continue
+        least, typical, greatest = summary(values[row])
+        unit = least[2]
+        netlist = sorted({entry[3] for entry in values[row]})
+        typical_text = f"{typical:.4g}" if typical is not None else ""
+        lines.append(f"| {parameter} | {conditions} | {least[1]:.4g} ({least[0]}) | {typical_text} | "
+                     f"{greatest[1]:.4g} ({greatest[0]}) | {unit} | {', '.join(netlist)} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--run", required=True, help="name of the run, printed in the table")
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(read_values(Path(arguments.values)), arguments.run), end="")
+    except (TableError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

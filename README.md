@@ -174,19 +174,8 @@ With trim_load high at release, the sequencer loads trim_in[5:0], skips the sear
 cal_done 3.5 cycles after release (cal_logic bench, schematic of the buffers, tt). Firmware can
 store a code found once and restore it later.
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| vin | input | 0.7 to 1.1 V from the RSSI stage |
-| vref | input | 0.9 V reference |
-| ibias | input | 10 uA into the IP |
-| clk | input | 10 MHz |
-| rst_n | input | reset, low active; calibration starts at release |
-| trim_load | input | high at release: restore trim_in instead of searching |
-| trim_in[5:0] | input | stored trim code |
-| vout | output | filtered output, 0.6 to 1.2 V into 1 pF |
-| cal_done | output | high once the trim is set |
-| trim[5:0] | output | trim code in use |
+The pins, the electrical characteristics and the calibration timing are given in the
+[datasheet](doc/datasheet.md).
 
 ### Trim reference
 
@@ -219,6 +208,9 @@ or an average over whole clock periods. Its tests are in tests/.
 | trim | range_mv, step_drift_pct, step_error_steps | signed trim range at the filter input; the 64 codes at -40 C and the end codes at 85 C in one run |
 | drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |
 | noise | noise_uv | integrated output noise referred to the input, an estimate from .noise |
+| model | gain_error_pct, gain, channel_gain | command tools/model_bench.py: capacitor units read from the netlist, the OTA's transfer, gm, output current, pre-trim offset, trim step and calibration unit from benches/model_blocks.sp (a DC servo on the extracted core), the model's gain from model/gain_tb.sv, and the transistors' gain from a run of the gain deck at the same corner |
+| logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search and releases at eight points of the clock period) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
+| flow | slack_ns, violations | command flow/run.sh: cunis_cal through the stock OpenROAD flow for sky130hd, timed at ss 1.60 V, -40 C and ff 1.95 V, -40 C with a 5% derate |
 
 The drift bench prints a bench diode's voltage in each transient (0.726 V at -40 C, 0.480 V at
 85 C), which shows that the temperature change took effect, and fails unless cal_done is low at

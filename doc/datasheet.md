@@ -1,0 +1,79 @@
+# CUNIS datasheet
+
+CUNIS is a switched-capacitor averaging filter for the receive-power monitor of an optical
+transceiver, on SKY130 (sky130A). It takes the RSSI voltage (0.7 to 1.1 V), filters it with a
+gain of 1.50 about the 0.9 V reference and a 200 kHz corner at a 10 MHz clock, and drives 0.6 to
+1.2 V into 1 pF. Every reset release starts a successive-approximation search that trims the OTA
+offset through a 6-bit current DAC, so the offset at the input stays within 1.5 mV at every corner.
+
+```
+ vin --> C1 --+-- sum --[OTA + trim DAC]--+--> vout
+              |    ^ C2, C3 (lossy)       |
+ vref --------+    |                      +--> comparator --> cunis_cal --> trim[5:0], cal_done
+                   +--- tie (calibration)      (vout vs vref)   ^ rst_n, trim_load, trim_in[5:0]
+```
+
+The filter is a parasitic-insensitive lossy integrator. Each clock period it computes
+
+(C2 + C3) y(n) = C2 y(n-1) + C1 u(n)
+
+with u and y taken against vref, so the DC gain is C1/C3 = 3/2 and the pole lies at
+z = C2/(C2 + C3) = 15/17. C1, C2 and C3 are 3, 15 and 2 units of 0.333 pF (cap_mim_m3_1).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vin | input | 0.7 to 1.1 V from the RSSI stage (modelled as 1 kOhm with 2 pF) |
+| vref | input | 0.9 V reference |
+| ibias | input | 10 uA into the IP |
+| clk | input | 10 MHz, phi1 while high and phi2 while low |
+| rst_n | input | reset, active low, asynchronous assertion; calibration starts at release |
+| trim_load | input | high at release: restore trim_in[5:0] instead of searching |
+| trim_in[5:0] | input | stored trim code |
+| vout | output | filtered output, 0.6 to 1.2 V into 1 pF, valid at the end of phi2 and through phi1 |
+| cal_done | output | high once the trim is set |
+| trim[5:0] | output | trim code in use (32 in reset) |
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Calibration
+
+While rst_n is low the trim code is 32 and the filter runs uncalibrated. At release with
+trim_load low, the tie switch holds the summing node at vref, phi2 is held low, and the OTA
+integrates its own offset into C2 and the load. One extra DAC unit is switched in during the
+search, so the residual ends within half a step of zero once it is removed.
+
+| Step | Cycles |
+|---|---|
+| reset synchroniser and start | 4 |
+| each of 6 bits: output reset 1, integrate 8, compare and decide 1 | 60 |
+| last output reset with the tie closed, then cal_en low and cal_done high | 2 |
+| total (the specification allows 100) | 66 |
+
+With trim_load high at release, trim_in[5:0] is loaded, the search is skipped, cal_en stays low
+and cal_done rises two clock edges after the synchronised release. Firmware can store the code
+read from trim[5:0] after a calibration and restore it later, for example after a temperature
+change (the drift row holds 1.5 mV with the code found at -40 C restored at 85 C).
+
+C2 is empty when cal_done rises, so vout starts at vref and settles to the input with the
+filter's own time constant (about 0.8 us). SETTLE_AFTER_CAL
+
+## Curves
+
+CURVES
+
+## Layout
+
+| Block | Size | Source |
+|---|---|---|
+| cunis_core (bias, trim reference, OTA, trim DAC) | 74,208 um2 | layout/cunis_core.py, DRC and LVS clean, extracted (signoff/core.toml) |
+| cunis_cal | 68.8 um x 68.8 um die, 194 cells | flow/run.sh, stock OpenROAD flow for sky130hd, no routing DRC violation |
+
+The SC network, clock generator and comparator are simulated from their schematics with
+estimated wire loads and are not drawn yet.
+
+![Core layout](plots/core_layout.png)
