@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all build plots sim drift mismatch crossings sweeps test unit signoff clean
+.PHONY: all build plots datasheet sim drift mismatch crossings sweeps test unit signoff clean
 
 all: build
 
@@ -36,6 +36,22 @@ build/cosim/cunis_cal.so: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 
 plots: build/gds/cunis_core.gds
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
+
+# DATASHEET
+# The electrical table and the curves come from a whole sign-off run of signoff/cunis.toml (RUN),
+# named in the datasheet as RUN_NAME.
+RUN ?= build/signoff/cunis
+RUN_NAME ?= $(RUN)
+RUN_LABEL = core extracted, other blocks schematic
+
+datasheet:
+	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --into doc/datasheet.md
+	$(PYTHON) tools/plot_channel.py $(RUN)/spec/channel/tt/channel.dat doc/plots/channel.png \
+	  --label "$(RUN_LABEL), tt (1.8 V, 27 C), run $(RUN_NAME)"
+	$(PYTHON) tools/plot_offsets.py $(RUN)/spec/offset doc/plots/offsets.png \
+	  --title "offset bench, corners and mismatch samples at tt, $(RUN_LABEL), run $(RUN_NAME)"
+	$(PYTHON) tools/plot_trim.py $(RUN)/spec/trim/tt/trim_codes.dat doc/plots/trim_codes.png \
+	  --title "trim bench at tt, extracted core, run $(RUN_NAME)"
 
 sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)

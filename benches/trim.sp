@@ -62,6 +62,15 @@ let vos_111111_mv = op2.vos_111111*1000
 let vos_000000_mv = op3.vos_000000*1000
 print range_mv step_mv cal_shift_mv vos_100000_mv vos_111111_mv vos_000000_mv
 
+* EVERY CODE AT THE CORNER
+* For the datasheet's plot of the offset against the code, at the filter input
+set corner = $curplot
+dc vcode 0.5 63.5 1
+let offset_input_mv = {$corner}.gain_to_input*(v(out) - v(vref))*1000
+set wr_singlescale
+set wr_vecnames
+wrdata trim_codes.dat offset_input_mv
+
 * EVERY CODE AT -40 C
 * A reset puts the deck's temperature back, so the new one is set after it. The reference
 * diode's voltage on ibias shows that the temperature took effect.

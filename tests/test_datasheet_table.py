@@ -38,3 +38,16 @@ def test_table_names_the_run_for_a_missing_row(tmp_path):
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(TableError):
         datasheet_table.read_values(_write(tmp_path, text))
+
+
+def test_section_between_markers_is_replaced():
+    page = "intro\n<!-- BEGIN electrical -->\nold\n<!-- END electrical -->\nafter\n"
+    assert datasheet_table.replace_section(page, "electrical", "| new |\n") == \
+        "intro\n<!-- BEGIN electrical -->\n| new |\n<!-- END electrical -->\nafter\n"
+
+
+@pytest.mark.parametrize("page", ["no markers\n", "<!-- END electrical -->\n<!-- BEGIN electrical -->\n",
+                                  "<!-- BEGIN electrical -->\n<!-- BEGIN electrical -->\n<!-- END electrical -->\n"])
+def test_missing_or_misplaced_markers_fail(page):
+    with pytest.raises(TableError):
+        datasheet_table.replace_section(page, "electrical", "| new |\n")

@@ -67,13 +67,29 @@ def table(values, run):
     return "\n".join(lines) + "\n"
 
 
+def replace_section(text, name, body):
+    """Text with the lines between the BEGIN and END markers of one section replaced by body."""
+    begin, end = f"<!-- BEGIN {name} -->", f"<!-- END {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"no single {begin} ... {end} section")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    return f"{head}{begin}\n{body}{end}{tail}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--run", required=True, help="name of the run, printed in the table")
+    parser.add_argument("--into", help="Markdown file whose electrical section is rewritten")
     arguments = parser.parse_args(argv)
     try:
-        print(table(read_values(Path(arguments.values)), arguments.run), end="")
+        text = table(read_values(Path(arguments.values)), arguments.run)
+        if arguments.into:
+            page = Path(arguments.into)
+            page.write_text(replace_section(page.read_text(), "electrical", text))
+        else:
+            print(text, end="")
     except (TableError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
