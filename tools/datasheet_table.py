@@ -19,6 +19,8 @@ ROWS = {
     "phase_margin_phi1": ("Phase margin, holding phase", "every corner"),
     "cal_done": ("Reset release to cal_done", "every corner"),
     "trim_range": ("Trim range at the input, signed", "every corner"),
+    "trim_drift": ("Trim step change from -40 to 85 C", "every corner"),
+    "trim_step_error": ("Trim step error, worst code transition", "tt, 20 mismatch samples"),
     "supply_current": ("Supply current, filter mode", "tt"),
     "noise": ("Input noise, estimate from .noise", "every corner"),
     "model_gain": ("Model DC gain against the transistors'", "every corner"),
