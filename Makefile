@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all build plots sim drift mismatch crossings sweeps test unit signoff clean
+.PHONY: all build plots sim drift mismatch crossings records record-plots sweeps test unit signoff clean
 
 all: build
 
@@ -66,7 +66,23 @@ crossings: build
 	-signoff sim sweeps/crossings.toml trim loop switches clockgen comparator cal_logic --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(SWEEPS)/crossings_blocks > $(SWEEPS)/crossings_blocks.log
 	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(SWEEPS)/crossings_offset > $(SWEEPS)/crossings_offset.log
 
-sweeps: drift mismatch crossings
+# The model's records take their parameters from the model bench's block simulations at each
+# corner, without its transistor gain deck.
+RECORD_CORNERS ?= tt ss_cold ff_cold
+PLOT_CORNER ?= tt
+
+records: build
+	mkdir -p $(SWEEPS)
+	for corner in $(RECORD_CORNERS); do \
+	  rm -rf $(SWEEPS)/records_$$corner; \
+	  signoff sim sweeps/records.toml model_blocks --corner $$corner --samples 0 --out $(SWEEPS)/records_$$corner > $(SWEEPS)/records_$$corner.log; \
+	  $(PYTHON) tools/model_records.py $(SWEEPS)/records_$$corner/spec/model_blocks/$$corner/parameters.txt $(SWEEPS)/records_$$corner/model; \
+	done; true
+
+record-plots:
+	$(PYTHON) tools/plot_records.py $(SWEEPS)/records_$(PLOT_CORNER)/model doc/plots --corner $(PLOT_CORNER) --run records_$(PLOT_CORNER)
+
+sweeps: drift mismatch crossings records
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -129,6 +129,8 @@ them as not built.
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
 | `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
 | `make drift` | the drift row (sweeps/drift.toml) both ways over 20 samples |
+| `make records` | the model's long records (calibration over the trim range, input steps, linearity) at tt, ss_cold and ff_cold, or at RECORD_CORNERS |
+| `make record-plots` | writes doc/plots/model_calibration.png and doc/plots/model_linearity.png from the records at tt |
 | `bash flow/run.sh` | takes cunis_cal through the OpenROAD flow into build/flow and prints its worst slack and routing violations |
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog with libvvp, Verilator and
@@ -251,6 +253,9 @@ side.
 | offset_ff_hot_low | offset, 16 samples at ff, 1.62 V, 85 C, reltol 1e-4, which reruns the co-simulation case of R25 on the drawn core | every sample ran to its end with no time-reversal stop; worst 0.42 mV after calibration (sample 3), sample 15 at code 33 and -0.06 mV, pre-trim sigma 3.25 mV |
 | drift_cold_to_hot | drift row, calibrated at -40 C and read at 85 C, nominal and 20 samples at tt, reltol 1e-4 | nominal 0.13 mV, worst sample 0.68 mV (sample 15), codes 16 to 52 |
 | drift_hot_to_cold | the same with `reverse=1`, calibrated at 85 C and read at -40 C | nominal 0.27 mV, worst sample 0.74 mV (sample 3), codes 16 to 51 |
+| records_tt | model, parameters from the model bench's block simulations at tt on the extracted core | all three records pass. Worst residual +0.264 mV at -0.80 mV pre-trim (allowed 0.267 mV), 11 points on an end code (code 63 from -17.0 to -16.3 mV, code 0 from +16.8 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49898, worst deviation -6.4 uV at the output (1.1 V) |
+| records_ss_cold | model, parameters from the model bench's block simulations at ss_cold on the extracted core | all three records pass. Worst residual +0.263 mV at -16.10 mV pre-trim (code 63, allowed 0.264 mV), 14 points on an end code (code 63 from -17.0 to -16.1 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49904, worst deviation -14.7 uV at the output (1.1 V) |
+| records_ff_cold | model, parameters from the model bench's block simulations at ff_cold on the extracted core | all three records pass. Worst residual -0.264 mV at -8.20 mV pre-trim (allowed 0.265 mV), 13 points on an end code (code 63 from -17.0 to -16.2 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49907, worst deviation +1.6 uV at the output (0.7 V) |
 
 The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
 +0.74 mV over the 20 samples at ff_cold, up to +0.61 mV at tt and +0.68 mV at tt with seed 2
@@ -258,6 +263,38 @@ The figure unseen_mv spreads more over the mismatch samples than at the corners:
 It takes the step from the two filter readings, or the nominal step where the kept code stays at
 100000, so part of the spread is the step's own. Every offset after calibration stayed within
 0.88 mV. signoff/pending lists it.
+
+The records runs are the model (model/cunis_filter.sv) with rtl/cunis_cal.sv acting, in Icarus.
+At each corner `make records` runs the model bench without its transistor gain deck (bench
+model_blocks in sweeps/records.toml, about a minute), and tools/model_records.py runs the three
+records on the parameters.txt that it leaves. The CSV files and summary.txt are written to
+build/sweeps/records_<corner>/model, and the script exits non-zero when a record fails or cannot be
+read. We hold each record to its own rule:
+
+- Calibration. 341 channels start from pre-trim offsets of -17 to +17 mV at the input, 0.1 mV
+  apart, and calibrate once. The offset after calibration is read at the output once C2 has
+  settled and is referred to the input by C1/C3. Inside the trim range it must stay within half a
+  step plus the calibration unit's departure from half a step, which is the only step error that
+  the model's evenly spaced codes have. Points beyond the range must end on code 0 or 63, and
+  cal_done must rise within 100 cycles. Points that end on code 0 or 63 are counted and listed.
+- Step. The channel calibrates with vin at 1.1 V and then holds 1.1, 0.7 and 1.1 V for 120 cycles
+  each. Settling runs from cal_done or from the input step to the clock edge after which vout stays
+  within 0.1% of that step, and must end within 6.1 us, which is ln(1000) time constants of a
+  180 kHz corner (the channel row's lower limit).
+- Linearity. 41 levels from 0.7 to 1.1 V are held for 120 cycles each. The least-squares gain must
+  lie within the dc_gain row and the worst deviation from the line within 0.6 mV at the output
+  (0.1% of the 0.6 V swing).
+
+The model has evenly spaced codes, no comparator offset and no summing-node charge that calibration
+cannot see (offset.unseen_mv), so its residual is the quantisation alone, up to half a step
+(0.26 mV), against 0.37 mV on transistors (offset row, ss_cold). Its settling is set by the
+network's pole of 15/17 a cycle (56 cycles to 0.1%) at every corner, because the model's OTA
+settles each phase well inside the period. The plots show the records at tt (records_tt), drawn by
+`make record-plots`.
+
+![Model calibration at tt](doc/plots/model_calibration.png)
+
+![Model linearity at tt](doc/plots/model_linearity.png)
 
 The worst offset sample of the mismatch run at tt (sample 3, default tolerances) was rerun by hand
 with tighter tolerances from its run folder:
