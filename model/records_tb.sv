@@ -169,10 +169,8 @@ module records_tb;
         #(WAIT_CYCLES * PERIOD);
       join_any
       disable fork;
-      if (cal_done !== 1'b1) begin
-        $display("no cal_done");
+      if (cal_done !== 1'b1)
         $fatal(1, "no cal_done within %0d cycles of release", WAIT_CYCLES);
-      end
       #1;
       $display("done %.1f %0d %.2f", $realtime, trim, ($realtime - 1.0 - released_at) / PERIOD);
     endtask
@@ -190,22 +188,26 @@ module records_tb;
     endtask
 
     initial begin
-      if (RECORD == STEP_RESPONSE) begin
-        calibrate();
-        hold_level(VIN_HIGH);
-        hold_level(VIN_LOW);
-        hold_level(VIN_HIGH);
-      end else begin
-        vin = VIN_LOW;
-        calibrate();
-        repeat (HOLD) next_sample();
-        for (int level = 0; level < LEVELS; level++) begin
-          vin = VIN_LOW + (VIN_HIGH - VIN_LOW) * level / (LEVELS - 1);
-          repeat (HOLD) next_sample();
-          $display("linearity %.5f %.9f", vin, vout);
-          lines++;
+      case (RECORD)
+        STEP_RESPONSE: begin
+          calibrate();
+          hold_level(VIN_HIGH);
+          hold_level(VIN_LOW);
+          hold_level(VIN_HIGH);
         end
-      end
+        LINEARITY: begin
+          vin = VIN_LOW;
+          calibrate();
+          repeat (HOLD) next_sample();
+          for (int level = 0; level < LEVELS; level++) begin
+            vin = VIN_LOW + (VIN_HIGH - VIN_LOW) * level / (LEVELS - 1);
+            repeat (HOLD) next_sample();
+            $display("linearity %.5f %.9f", vin, vout);
+            lines++;
+          end
+        end
+        default: $fatal(1, "no record %0d", RECORD);
+      endcase
       $display("end %0d", lines);
       $finish;
     end

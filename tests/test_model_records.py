@@ -163,10 +163,11 @@ def test_step_summary_names_each_level():
     assert summary["passed"]
 
 
-def test_slow_step_fails():
-    # 1 us of time constant settles in 6908 ns, past the 6108 ns of a 180 kHz corner
-    summary = model_records.step_summary(*_step_record(1000.0))
-    assert summary["settling"][1][1] == pytest.approx(7000.0)
+@pytest.mark.parametrize("tau, expected", [(1000.0, 7000.0), (600.0, 4200.0)])
+def test_step_outside_the_channel_row_fails(tau, expected):
+    # 0.1% takes 4997 ns at a 220 kHz corner and 6108 ns at 180 kHz
+    summary = model_records.step_summary(*_step_record(tau))
+    assert summary["settling"][1][1] == pytest.approx(expected)
     assert not summary["passed"]
 
 

@@ -24,7 +24,7 @@ TOP_CODE = 63
 RESET_CODE = 32
 CAL_DONE_CYCLES = 100                            # cal_done row
 SETTLE_BAND = 1e-3                               # of the step
-SETTLE_LIMIT_NS = math.log(1e3) / (2 * math.pi * 180e3) * 1e9  # 0.1% at the lowest corner of the channel row
+SETTLE_RANGE_NS = tuple(math.log(1e3) / (2 * math.pi * corner) * 1e9 for corner in (220e3, 180e3))  # channel row
 SETTLED_TAIL = 10                                # samples that must stay in the band at the end of a level
 GAIN_RANGE = (1.485, 1.515)                      # dc_gain row
 OUTPUT_SPAN = 0.6                                # V, for 0.7 to 1.1 V in
@@ -234,14 +234,15 @@ def step_summary(rows, levels):
         else:
             label = f"after {levels[index - 1][2]:.1f} to {vin:.1f} V"
         settling.append((label, settling_time(samples, time, vout)))
-    return {"settling": settling, "passed": all(value <= SETTLE_LIMIT_NS for _, value in settling)}
+    return {"settling": settling,
+            "passed": all(SETTLE_RANGE_NS[0] <= value <= SETTLE_RANGE_NS[1] for _, value in settling)}
 
 
 def step_lines(summary):
     verdict = "pass" if summary["passed"] else "FAIL"
     return [f"step: {verdict}, settled to 0.1% of the step "
             + ", ".join(f"{value:.0f} ns {label}" for label, value in summary["settling"])
-            + f" (at most {SETTLE_LIMIT_NS:.0f} ns)"]
+            + f" ({SETTLE_RANGE_NS[0]:.0f} to {SETTLE_RANGE_NS[1]:.0f} ns)"]
 
 
 # LINEARITY

@@ -279,8 +279,8 @@ read. We hold each record to its own rule:
   cal_done must rise within 100 cycles. Points that end on code 0 or 63 are counted and listed.
 - Step. The channel calibrates with vin at 1.1 V and then holds 1.1, 0.7 and 1.1 V for 120 cycles
   each. Settling runs from cal_done or from the input step to the clock edge after which vout stays
-  within 0.1% of that step, and must end within 6.1 us, which is ln(1000) time constants of a
-  180 kHz corner (the channel row's lower limit).
+  within 0.1% of that step. It must take 5.0 to 6.1 us, which is ln(1000) time constants of a
+  corner within the channel row's 180 to 220 kHz.
 - Linearity. 41 levels from 0.7 to 1.1 V are held for 120 cycles each. The least-squares gain must
   lie within the dc_gain row and the worst deviation from the line within 0.6 mV at the output
   (0.1% of the 0.6 V swing).
