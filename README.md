@@ -264,7 +264,7 @@ It takes the step from the two filter readings, or the nominal step where the ke
 100000, so part of the spread is the step's own. Every offset after calibration stayed within
 0.88 mV. signoff/pending lists it.
 
-The records runs are the model (model/cunis_filter.sv) with rtl/cunis_cal.sv acting, in Icarus.
+The records runs simulate the model (model/cunis_filter.sv) with rtl/cunis_cal.sv acting, in Icarus.
 At each corner `make records` runs the model bench without its transistor gain deck (bench
 model_blocks in sweeps/records.toml, about a minute), and tools/model_records.py runs the three
 records on the parameters.txt that it leaves. The CSV files and summary.txt are written to
