@@ -38,7 +38,17 @@ z = C2/(C2 + C3) = 15/17. C1, C2 and C3 are 3, 15 and 2 units of 0.333 pF (cap_m
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+The table is written by `make datasheet` from the spec/values.csv of a whole
+`signoff run signoff/cunis.toml`, whose name it gives. Each figure is the least, the tt and the
+greatest value over the five corners of the sign-off table (tt at 1.8 V and 27 C, ss at 1.62 V and
+85 C or -40 C, ff at 1.98 V and -40 C, fs at 1.62 V and 85 C) or over the 20 mismatch samples at
+tt, with the corner or sample named. In every run cunis_core is simulated from its extracted
+layout and the SC network, the clock generator and the comparator from their schematics with
+estimated wire loads, which signoff labels "schematic". The model row compares the real-number
+model with these transistors at the same corner.
+
+<!-- BEGIN electrical -->
+<!-- END electrical -->
 
 ## Calibration
 
@@ -60,11 +70,38 @@ read from trim[5:0] after a calibration and restore it later, for example after 
 change (the drift row holds 1.5 mV with the code found at -40 C restored at 85 C).
 
 C2 is empty when cal_done rises, so vout starts at vref and settles to the input with the
-filter's own time constant (about 0.8 us). SETTLE_AFTER_CAL
+filter's own time constant of 8 clock periods (0.8 us). The model takes 5.6 us from
+cal_done to settle within 0.1% of a full-scale output (vin at 1.1 V) at tt, ss_cold and ff_cold
+(model records records_tt, records_ss_cold and records_ff_cold, parameters from the extracted
+core), the same time as after a full-scale input step. Firmware should wait at least 56 clock
+periods after cal_done before it compares vout with a threshold.
 
 ## Curves
 
-CURVES
+The step response of the channel bench at tt: power-up with rst_n low, calibration, then a 0.7 to
+1.1 V input step. The corner frequency is fitted to the period means after the step.
+
+![Channel step response](plots/channel.png)
+
+The offset at the input before and after calibration, at each corner and in each of the 20
+mismatch samples at tt.
+
+![Offset before and after calibration](plots/offsets.png)
+
+The OTA offset referred to the filter input against the trim code at tt, with the code swept on
+the extracted core (trim bench). The calibration keeps the code nearest the zero crossing.
+
+![Offset against trim code](plots/trim_codes.png)
+
+The gain over the input range, as the model's deviation from its fitted line (model record
+records_tt). The transistors' gain at both ends of the range is the dc_gain row of the table.
+
+![Model linearity](plots/model_linearity.png)
+
+The residual offset after calibration against the pre-trim offset, over the whole trim range and
+beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, and above +16.8 mV at code 0.
+
+![Model calibration over the trim range](plots/model_calibration.png)
 
 ## Layout
 
