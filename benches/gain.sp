@@ -4,13 +4,19 @@ CUNIS gain: settled output at both ends of the input range, logic held in reset
 
 .param vin_low=0.7 vin_high=1.1
 .param supply_start={vdd} bias_start=10u
-.param release=1 step_time=2.02u stop_time=7.5u
+.param release=1 step_time=1.02u stop_time=2.6u
+* measure.gain skips two periods before the step and four after it, which leaves seven readings on
+* the low level and eleven on the high one. tests/test_measure.py checks these times against it.
 
 * INPUT STEP
 vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high})
 
 * Start near the low settled output so that only the finite-gain residue is left to settle
 .ic v(vout)={vref_level + 1.5*(vin_low - vref_level)} v(xdut.sum)={vref_level}
+
+* At the default reltol the low level wanders by about 0.1 mV at ff_cold instead of settling at
+* first order, and the fit over a short level turned that into a gain error of 0.003.
+.options klu reltol=1e-4
 
 .save v(clk) v(vsource) v(vout) v(vref)
 .tran 0.5n {stop_time} 0 1n

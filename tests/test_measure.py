@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -151,6 +152,43 @@ def test_gain_is_the_same_for_a_falling_step(tmp_path):
         }
         figures = measure.gain(measure.load(write(tmp_path / "gain.dat", data), ["clk", "vsource", "vout", "vref"]))
         assert figures["dc_gain"] == pytest.approx(1.49, rel=1e-4)
+
+
+def gain_deck_times():
+    deck = (Path(__file__).parent.parent / "benches/gain.sp").read_text()
+    times = {}
+    for name in ("step_time", "stop_time"):
+        match = re.search(rf"\b{name}=([0-9.]+)u\b", deck)
+        assert match, f"no {name} in benches/gain.sp"
+        times[name] = float(match.group(1)) * 1e-6
+    return times["step_time"], times["stop_time"]
+
+
+def gain_record(step, stop, gain=1.497, pole=15 / 17):
+    """The fixture's clock (rising at 50 ns), the low level from its ideal output, a step to the high one."""
+    time = sampled(round(stop / PERIOD))
+    return {
+        "time": time,
+        "clk": [clock(moment - PERIOD / 2) for moment in time],
+        "vsource": [0.7 if moment < step else 1.1 for moment in time],
+        "vout": [VREF + (first_order(-0.2 * gain, -0.3, pole, 0, moment) if moment < step
+                         else first_order(0.2 * gain, -0.2 * gain, pole, step, moment)) for moment in time],
+        "vref": [VREF] * len(time),
+    }
+
+
+def test_gain_deck_is_long_enough_for_the_reading(tmp_path):
+    step, stop = gain_deck_times()
+    figures = measure.gain(measure.load(write(tmp_path / "gain.dat", gain_record(step, stop)),
+                                        ["clk", "vsource", "vout", "vref"]))
+    assert figures["dc_gain"] == pytest.approx(1.497, abs=2e-5)
+
+
+def test_gain_with_too_few_periods_on_either_level_fails(tmp_path):
+    for step, stop in ((0.72e-6, 3.3e-6), (1.32e-6, 2.2e-6)):
+        with pytest.raises(measure.MeasureError, match="five whole periods"):
+            measure.gain(measure.load(write(tmp_path / "gain.dat", gain_record(step, stop)),
+                                      ["clk", "vsource", "vout", "vref"]))
 
 
 # CALIBRATION AGAINST FILTER MODE

@@ -295,6 +295,68 @@ SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/cunis.toml with 15 
 the five unbuilt rows open, fault dac_polarity caught. Its figures: offset 0.37 mV (ss_cold),
 offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV (ff_cold), drift 0.13 mV (tt).
 
+#### Gain deck
+
+A CI runs the gain deck 15 times: five times for dc_gain, five times inside the model bench and
+five more for the planted fault c3_three_units, which reruns dc_gain at every corner. Most of its
+time points fall in the first 10 ns after each clock edge (about 225 of the 305 in a period at the
+default tolerances), so its cost follows the number of clock periods it simulates. The deck now
+simulates 26 periods instead of 75, with KLU and reltol 1e-4:
+
+- the step comes at 1.02 us instead of 2.02 us, which leaves seven period readings on the low
+  level after the two that measure.gain skips,
+- the run stops at 2.6 us instead of 7.5 us, which leaves eleven readings on the high level after
+  the four that it skips,
+- `.options klu reltol=1e-4`.
+
+The tighter reltol is needed by the shorter levels. At the default reltol the low level at
+ff_cold wanders by about 0.1 mV over the first 20 periods instead of settling at first order, and
+the fit over ten readings turned that into a gain 0.003 too high (gain_short_ff_cold). At
+reltol 1e-4 both levels settle at first order from the first reading, and cutting the readings of
+gain_short_r4_ff_cold to five on the low level and ten on the high one moves the gain by 0.00003.
+tests/test_measure.py holds the deck's step and stop times to the periods that measure.gain needs.
+
+The runs are single `signoff sim signoff/cunis.toml BENCH --corner CORNER --samples 0` runs of
+this revision (extracted core, schematic network) on the shared 8-core machine. CPU is that of the
+ngspice process. The machine's load was about 15 during the first two runs and 5 to 8 afterwards,
+so the time points compare the decks better than the CPU times do.
+
+| Deck | Run | Time points | CPU | dc_gain |
+|---|---|---|---|---|
+| 75 periods, step at 2.02 us, sparse solver, default reltol | gain_base_tt | 22,892 | 738 s | 1.49881 |
+| the same | gain_base_ss_cold | 22,256 | 737 s | 1.49580 |
+| the same | gain_base_ff_cold | 23,965 | 575 s | 1.49894 |
+| the same with KLU and reltol 1e-4, reference | gain_long_r4_ff_cold | 46,748 | 913 s | 1.49894 |
+| two runs of 8 and 10 periods joined in one record, not kept | gain_split_tt | 5,357 | 155 s | 1.49969 |
+| 33 periods, step at 1.32 us, KLU, not kept | gain_short_tt | 10,078 | 242 s | 1.49870 |
+| the same | gain_short_ss_cold | 9,722 | 208 s | 1.49578 |
+| the same | gain_short_ff_cold | 10,526 | 221 s | 1.50195 |
+| 33 periods, KLU and reltol 1e-4 | gain_short_r4_ff_cold | 20,480 | 410 s | 1.49898 |
+| 26 periods, step at 1.02 us, KLU and reltol 1e-4, kept | gain_r4_tt | 15,573 | 316 s | 1.49881 |
+| the same | gain_r4_ss_cold | 16,071 | 295 s | 1.49577 |
+| the same | gain_r4_ff_cold | 16,095 | 307 s | 1.49900 |
+| the same, C3 patched to three units (c3_three_units) | gain_r4_c3_tt | 15,580 | 275 s | 0.99941, missed as it should be |
+
+The kept deck moves dc_gain by +0.000004 at tt, -0.00003 at ss_cold and +0.00006 at ff_cold,
+with a third fewer time points. At ff_cold, where the two runs met similar loads, it took 47% less
+CPU. The model bench at tt (model_r4_tt) took 330 s of CPU, 41 s of it in
+benches/model_blocks.sp and 288 s in its run of the gain deck. It gave gain_error_pct = 0.0099%
+(model gain 1.498961, channel_gain 1.498812). The old deck's 1.498808 at tt would give 0.0102%
+against the same model gain; the model bench was not run with the old deck.
+
+The trim bench at tt (trim_tt), which the fault dac_polarity reruns at every corner after the
+core is drawn and extracted again, took 122 s. Most of it goes in dynamic gmin stepping, which
+every one of its 71 operating points needs. Larger Newton limits (itl1 = itl2 = 400) did not avoid
+it in a trial of two of its operating points. The faults dac_polarity and sar_sign were not rerun.
+
+The deck with two runs was dropped. Each level started from its own initial output and the second
+run's time was shifted to follow the first, which halved the periods again, but it read 0.0009
+higher than the old deck at tt. A second transient in one ngspice process needs the logic's
+Verilator build, and that build holds trim at 000000 until the first clock edge, where Icarus
+applies the reset at time zero. The 50 ns at code 0 pull the output 12 mV away from its initial
+value, and the residue that is left does not settle at first order within the few readings of
+each level.
+
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
 the crossings of the specification's ranges are in doc/crossings.md.

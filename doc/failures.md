@@ -110,3 +110,12 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   chgtol = 1e-16. chgtol alone gave 0.606 mV and reltol alone 0.616 mV. The offset, channel and drift
   benches now run at reltol = 1e-4, the cheaper of the two (1.7 times the CPU time against 2.1 times
   for chgtol and 3.7 times for both).
+- **A gain deck of two joined transients read 0.0009 high at tt.** A second transient in one
+  ngspice process needs the logic's Verilator build, which holds trim at 000000 until the first
+  clock edge where Icarus resets it at time zero. The output was pulled 12 mV away from its
+  initial value and did not settle at first order within the few readings of each level. The gain
+  deck keeps one transient with Icarus and is shortened to 33 periods instead.
+- **The shortened gain deck read 0.003 high at ff_cold.** At the default reltol the low level
+  wandered by about 0.1 mV instead of settling at first order, and the fit over ten readings took
+  the wander for a slow pole. The gain deck runs at reltol = 1e-4, where both levels settle at
+  first order from the first reading.
