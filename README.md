@@ -347,7 +347,9 @@ against the same model gain; the model bench was not run with the old deck.
 The trim bench at tt (trim_tt), which the fault dac_polarity reruns at every corner after the
 core is drawn and extracted again, took 122 s. Most of it goes in dynamic gmin stepping, which
 every one of its 71 operating points needs. Larger Newton limits (itl1 = itl2 = 400) did not avoid
-it in a trial of two of its operating points. The faults dac_polarity and sar_sign were not rerun.
+it in a trial of two of its operating points. The logic bench (logic_tt), which the fault sar_sign
+reruns once, took 22 s of CPU including signoff's own setup. The faults dac_polarity and sar_sign
+were not rerun.
 
 The deck with two runs was dropped. Each level started from its own initial output and the second
 run's time was shifted to follow the first, which halved the periods again, but it read 0.0009
