@@ -19,14 +19,15 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 .save v(clk) v(vsource) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) i(vsupply)
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
-.options reltol=1e-4
-.tran 0.5n {stop_time} 0 1n
+.options reltol=1e-4 klu
+.tran 0.5n {stop_time} 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata channel.dat v(clk) v(vsource) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en)
+rusage time tranpoints accept rejected
 quit
 .endc
 

@@ -25,7 +25,7 @@ dtherm therm 0 thermometer
 
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +37,7 @@ set read_temp = "$&read_temp"
 
 * CALIBRATE
 option temp=$cal_temp
-tran 0.5n 8.9u 0 1n
+tran 0.5n 8.9u 0 5n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 meas tran therm_cal_v find v(therm) at=1.5u
@@ -57,11 +57,12 @@ alterparam stored_code=$held
 alterparam release=3.06u
 reset
 option temp=$read_temp
-tran 0.5n 5.1u 0 1n
+tran 0.5n 5.1u 0 5n
 meas tran therm_read_v find v(therm) at=1.5u
 echo "read_temp = $read_temp"
 let held_code = 0*time + $held
 wrdata drift.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) held_code
+rusage time tranpoints accept rejected
 quit
 .endc
 

@@ -2,7 +2,13 @@ CUNIS offset: uncalibrated, then calibrated, with the input at the reference
 
 .include fixture.spice
 
-.param release=3.06u stop_time=11.2u
+* START AND TIMING
+* The run starts from the operating point at full supply with the logic in reset, so nothing but
+* the integrator settles before release. A 1 us supply ramp would need 3.06 us before release for
+* the same pre-trim reading. The stop leaves fourteen whole periods after cal_done.
+.param supply_start={vdd} bias_start=10u
+.param release=1.66u stop_time=9.8u
+.ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT AT THE REFERENCE
 vsource vsource 0 {vref_level}
@@ -10,14 +16,15 @@ vsource vsource 0 {vref_level}
 .save v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) v(out_rst) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
-.options reltol=1e-4
-.tran 0.5n {stop_time} 0 1n
+.options reltol=1e-4 klu
+.tran 0.5n {stop_time} 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata offset.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) v(out_rst) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+rusage time tranpoints accept rejected
 quit
 .endc
 
