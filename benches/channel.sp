@@ -23,6 +23,9 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 .tran 0.5n {stop_time} 0 5n
 
 .control
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
+* the time points. xtrtol restores the default, and the offsets moved by 0.014 mV at most (README.md).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -27,6 +27,9 @@ dtherm therm 0 thermometer
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
 .options reltol=1e-4 klu
 .control
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
+* the time points. xtrtol restores the default, and the offsets moved by 0.014 mV at most (README.md).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
