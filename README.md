@@ -295,6 +295,75 @@ SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/cunis.toml with 15 
 the five unbuilt rows open, fault dac_polarity caught. Its figures: offset 0.37 mV (ss_cold),
 offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV (ff_cold), drift 0.13 mV (tt).
 
+#### Offset, channel and drift decks
+
+An offset run at tt took 51,821 time points, about 600 a clock period while the filter runs and
+400 during the search, where phi2 is held low. Four points in five fall within 8 ns of a clock
+edge, at steps of 6 to 100 ps, and the quiet rest of each period runs at the 1 ns step limit. The
+main cause is ngspice itself. With XSPICE devices in the circuit (the logic's bridges and
+d_cosim) it cuts trtol from 7 to 1 for the whole circuit, which tightens the truncation error
+seven times at every edge. The control variable xtrtol puts the default back.
+
+The decks were changed one step at a time, and each step was run by hand from a copy of the
+signoff run folder's deck (build/dev/hand), except the channel and drift runs, which are
+`signoff sim` runs. Every run below is the extracted core with the other blocks from their
+schematics. The base runs are the decks of the previous revision.
+
+| Run | Change | Time points (tt) | CPU of one offset run |
+|---|---|---|---|
+| base_tt, base_ss_cold | none | 51,821 | 1500 s at tt, 1260 s at ss_cold |
+| h2_klu_tmax5 | `.options klu`, step limit 5 ns | 44,929 | 908 s |
+| h1_klu_op | `.options klu`, start from the operating point at full supply, release at 1.66 us, stop at 9.8 us | 45,718 | 860 s |
+| c_s3, c_ss_cold | both of the above | 39,356 (sample 3) | 790 s at sample 3, 774 s at ss_cold |
+| x_tt, x_s3, x_ss_cold | and `set xtrtol=7` (this revision) | 20,813 | 487 s, 450 s at sample 3, 431 s at ss_cold |
+
+Offset figures in mV, each against the base run of the same corner or sample:
+
+| Run | tt offset, pre-trim, unseen | ss_cold offset, pre-trim, unseen | tt sample 3 offset, pre-trim, unseen |
+|---|---|---|---|
+| base | 0.194, 0.190, 0.008 | 0.365, 0.365, 0.153 | 0.616, -1.282, 0.555 |
+| h2_klu_tmax5 | 0.192, 0.191, 0.006 | | |
+| h1_klu_op | 0.194, 0.192, 0.008 | | |
+| c_s3, c_ss_cold | | 0.364, 0.364, 0.152 | 0.611, -1.287, 0.551 |
+| x_tt, x_s3, x_ss_cold | 0.208, 0.203, 0.022 | 0.379, 0.370, 0.167 | 0.610, -1.290, 0.550 |
+
+The trim code stayed at 32 at tt and ss_cold and at 35 in sample 3 in every run. The largest
+shift is that of xtrtol, 0.014 mV at tt and ss_cold. Sample 3 reads 0.610 mV, 0.004 mV from
+the run at reltol 1e-4 and chgtol 1e-16 above, so every offset stays within 0.05 mV of the
+tightest run. KLU was not run alone here. The tools notes give 465 s of CPU against 583 s for it
+on this deck with the same time points.
+
+Starting from the operating point leaves only the integrator to settle before release. The
+base run shows why the ramp needed 3.06 us: read from its own waveform, the pre-trim offset
+moves by less than 0.005 mV for a release down to 2.86 us, but by 0.02 mV at 2.56 us and by
+millivolts at 2.16 us (tt and sample 3). The operating point converged in every run that starts from it, after
+dynamic gmin stepping in the `signoff sim` runs, and the hand run x_tt and the `signoff sim` run
+final_tt of the committed deck start from the same solution node for node. The stop time was already 50 ns past the last period that the
+post-calibration reading needs, and the saved nodes are only those that the measurements read,
+so neither was changed. The fixture's source edges were not tried.
+
+The channel deck took the same changes except the start, because its supply_ua window and its
+step sit at fixed times. At tt, base_channel took 69,583 time points and about 1550 s of CPU (read
+from the process list), cand_channel (KLU, 5 ns limit) 61,412 points and 1011 s of analysis time,
+and x_channel (and xtrtol) 31,972 points and 570 s. corner_khz read 199.524, 199.524 and
+199.522 kHz, cal_cycles 65.904 in all three, and supply_ua 334.78, 334.80 and 334.90 uA. The
+drift deck took KLU, the 5 ns limit and xtrtol, and x_drift read 0.158 mV at tt in about 600 s of
+CPU, against 0.13 mV in the last clean-clone CI run. The previous drift deck was not rerun, so
+that shift of about 0.03 mV is not yet split between the solver settings and run-to-run changes
+of the design.
+
+The CPU times come from hand runs under /usr/bin/time, four of ours at once beside two to three
+runs of other work on the 8-core machine, except base_tt, which ran while twelve runs shared the
+8 cores, and base_ss_cold, whose time is read from the process list. The decks now print their
+analysis time and time points in each run's log (rusage).
+
+An offset run now takes about a third of its CPU time (431 s against 1260 s at ss_cold under the
+same load) and a channel run about 0.37 of it. Scaled from the last clean-clone CI, whose 429
+CPU-minutes were mostly its 25 offset runs of about 15 CPU-minutes each, the offset runs would take
+about 130 CPU-minutes and CI about 160 in all, some 25 minutes of wall time at the six to seven
+cores that CI kept busy. This is an estimate from single runs, because no whole `signoff run` has
+been made with these decks.
+
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
 the crossings of the specification's ranges are in doc/crossings.md.

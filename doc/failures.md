@@ -110,3 +110,7 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   chgtol = 1e-16. chgtol alone gave 0.606 mV and reltol alone 0.616 mV. The offset, channel and drift
   benches now run at reltol = 1e-4, the cheaper of the two (1.7 times the CPU time against 2.1 times
   for chgtol and 3.7 times for both).
+- **An offset run took 52,000 time points and 15 to 25 CPU-minutes.** With XSPICE devices in the
+  circuit, ngspice cuts trtol from 7 to 1 for the whole circuit and says so in the log ("Reducing
+  trtol to 1 for xspice 'A' devices"). The offset, channel and drift decks now set xtrtol=7, which
+  halves the time points and moves the offsets by 0.014 mV at most (Run times in README.md).
