@@ -352,6 +352,13 @@ CPU, against 0.13 mV in the last clean-clone CI run. The previous drift deck was
 that shift of about 0.03 mV is not yet split between the solver settings and run-to-run changes
 of the design.
 
+The committed offset deck was then run through `signoff sim`. final_tt reads the same figures as
+x_tt to the last digit (0.208 mV after calibration) in 354 s of analysis time with fewer runs
+beside it. final_corners ran ff_cold and fs_hot to their ends with no co-simulation error: 0.145
+and 0.113 mV after calibration, 0.150 and 0.112 mV before, unseen_mv -0.344 and -0.052 mV, code
+32 at both, in 431 and 380 s. ss_hot and the mismatch samples other than sample 3 were not run
+with the new decks.
+
 The CPU times come from hand runs under /usr/bin/time, four of ours at once beside two to three
 runs of other work on the 8-core machine, except base_tt, which ran while twelve runs shared the
 8 cores, and base_ss_cold, whose time is read from the process list. The decks now print their
