@@ -24,7 +24,7 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 
 .control
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
-* the time points. xtrtol restores the default, and the offsets moved by 0.014 mV at most (README.md).
+* the time points. xtrtol restores the default, which moved the offsets by 0.014 mV at tt and ss_cold.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

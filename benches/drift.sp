@@ -27,9 +27,7 @@ dtherm therm 0 thermometer
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
 .options reltol=1e-4 klu
 .control
-* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
-* the time points. xtrtol restores the default, and the offsets moved by 0.014 mV at most (README.md).
-set xtrtol=7
+* xtrtol stays at ngspice's XSPICE value here, because 7 moved the offset read at 85 C by 0.03 mV.
 set wr_singlescale
 set wr_vecnames
 

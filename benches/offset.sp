@@ -21,7 +21,7 @@ vsource vsource 0 {vref_level}
 
 .control
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
-* the time points. xtrtol restores the default, and the offsets moved by 0.014 mV at most (README.md).
+* the time points. xtrtol restores the default, which moved the offsets by 0.014 mV at tt and ss_cold.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

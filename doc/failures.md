@@ -112,5 +112,6 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   for chgtol and 3.7 times for both).
 - **An offset run took 52,000 time points and 15 to 25 CPU-minutes.** With XSPICE devices in the
   circuit, ngspice cuts trtol from 7 to 1 for the whole circuit and says so in the log ("Reducing
-  trtol to 1 for xspice 'A' devices"). The offset, channel and drift decks now set xtrtol=7, which
-  halves the time points and moves the offsets by 0.014 mV at most (Run times in README.md).
+  trtol to 1 for xspice 'A' devices"). The offset and channel decks now set xtrtol=7, which halves
+  the time points and moves the offsets by 0.014 mV at tt and ss_cold. The drift deck keeps trtol at
+  1, because 7 moved its reading at 85 C by 0.03 mV (Run times in README.md).
