@@ -348,9 +348,9 @@ from the process list), cand_channel (KLU, 5 ns limit) 61,412 points and 1011 s 
 and x_channel (and xtrtol) 31,972 points and 570 s. corner_khz read 199.524, 199.524 and
 199.522 kHz, cal_cycles 65.904 in all three, and supply_ua 334.78, 334.80 and 334.90 uA. The
 drift deck took KLU and the 5 ns limit but not xtrtol. By hand from the x_drift run folder,
-drift_c (KLU, 5 ns limit) read 0.128 mV at tt in 842 s of CPU, as the last clean-clone CI run did
-(0.13 mV), while x_drift (and xtrtol) read 0.158 mV in about 600 s. The offset read at 85 C moves
-by 0.03 mV with xtrtol, twice as much as at tt and ss_cold, for 4 CPU-minutes of a single CI run.
+drift_base (the previous deck) read 0.134 mV at tt in 1030 s of CPU, drift_c (KLU, 5 ns limit)
+0.128 mV in 842 s, and x_drift (and xtrtol) 0.158 mV in about 600 s. The offset read at 85 C moves
+by 0.024 mV with xtrtol, twice as much as at tt and ss_cold, for 4 CPU-minutes of a single CI run.
 The offsets at ss_hot and fs_hot may move as much, which still keeps them within 0.05 mV, but
 they were not compared with the previous deck.
 
