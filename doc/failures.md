@@ -114,8 +114,13 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   ngspice process needs the logic's Verilator build, which holds trim at 000000 until the first
   clock edge where Icarus resets it at time zero. The output was pulled 12 mV away from its
   initial value and did not settle at first order within the few readings of each level. The gain
-  deck keeps one transient with Icarus and is shortened to 33 periods instead.
+  deck keeps one transient with Icarus and is shortened instead.
 - **The shortened gain deck read 0.003 high at ff_cold.** At the default reltol the low level
   wandered by about 0.1 mV instead of settling at first order, and the fit over ten readings took
-  the wander for a slow pole. The gain deck runs at reltol = 1e-4, where both levels settle at
-  first order from the first reading.
+  the wander for a slow pole. The gain deck runs 26 periods at reltol = 1e-4, where both levels
+  settle at first order from the first reading.
+- **An offset run took 52,000 time points and 15 to 25 CPU-minutes.** With XSPICE devices in the
+  circuit, ngspice cuts trtol from 7 to 1 for the whole circuit and says so in the log ("Reducing
+  trtol to 1 for xspice 'A' devices"). The offset and channel decks now set xtrtol=7, which halves
+  the time points and moves the offsets by 0.014 mV at tt and ss_cold. The drift deck keeps trtol at
+  1, because 7 moved its reading at 85 C by 0.03 mV (Run times in README.md).
