@@ -47,11 +47,11 @@ RUN_LABEL = core extracted, other blocks schematic
 datasheet:
 	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --into doc/datasheet.md
 	$(PYTHON) tools/plot_channel.py $(RUN)/spec/channel/tt/channel.dat doc/plots/channel.png \
-	  --label "$(RUN_LABEL), tt (1.8 V, 27 C), run $(RUN_NAME)"
+	  --label "tt, $(RUN_LABEL), $(RUN_NAME)"
 	$(PYTHON) tools/plot_offsets.py $(RUN)/spec/offset doc/plots/offsets.png \
-	  --title "offset bench, corners and mismatch samples at tt, $(RUN_LABEL), run $(RUN_NAME)"
+	  --title "offset bench, $(RUN_LABEL), $(RUN_NAME)"
 	$(PYTHON) tools/plot_trim.py $(RUN)/spec/trim/tt/trim_codes.dat doc/plots/trim_codes.png \
-	  --title "trim bench at tt, extracted core, run $(RUN_NAME)"
+	  --title "trim bench at tt, core extracted, $(RUN_NAME)"
 
 sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)

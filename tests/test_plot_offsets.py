@@ -22,3 +22,10 @@ def test_missing_or_garbled_log_fails(tmp_path, text):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(PlotError):
         plot_offsets.read_runs(tmp_path)
+
+
+def test_corners_come_before_samples_in_number_order(tmp_path):
+    for name in ("tt_sample_10", "tt_sample_2", "ss_cold", "tt"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text(LOG)
+    assert list(plot_offsets.read_runs(tmp_path)) == ["ss_cold", "tt", "tt_sample_2", "tt_sample_10"]

@@ -27,6 +27,10 @@ ROWS = {
 }
 
 
+# signoff's netlist labels, in the datasheet's words
+NETLISTS = {"schematic": "core extracted, other blocks schematic", "configured": "core extracted"}
+
+
 class TableError(Exception):
     pass
 
@@ -55,17 +59,18 @@ def summary(entries):
 
 
 def table(values, run):
-    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
+    lines = [f"Figures from the sign-off run {run}.", "",
+             "| Parameter | Conditions | Min | Typ | Max | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
     for row, (parameter, conditions) in ROWS.items():
         if row not in values:
             lines.append(f"| {parameter} | {conditions} | | | | | not in {run} |")
             continue
         least, typical, greatest = summary(values[row])
         unit = least[2]
-        netlist = sorted({entry[3] for entry in values[row]})
-        typical_text = f"{typical:.4g}" if typical is not None else ""
-        lines.append(f"| {parameter} | {conditions} | {least[1]:.4g} ({least[0]}) | {typical_text} | "
-                     f"{greatest[1]:.4g} ({greatest[0]}) | {unit} | {', '.join(netlist)} |")
+        netlist = sorted({NETLISTS.get(entry[3], entry[3]) for entry in values[row]})
+        typical_text = f"{typical:.5g}" if typical is not None else ""
+        lines.append(f"| {parameter} | {conditions} | {least[1]:.5g} ({least[0]}) | {typical_text} | "
+                     f"{greatest[1]:.5g} ({greatest[0]}) | {unit} | {'; '.join(netlist)} |")
     return "\n".join(lines) + "\n"
 
 

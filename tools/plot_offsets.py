@@ -28,8 +28,15 @@ def read_run(path):
     return figures["offset_pretrim_signed_mv"], figures["offset_signed_mv"]
 
 
+def _order(name):
+    """Corners first, then the samples by number."""
+    corner, _, sample = name.partition("_sample_")
+    return (1, int(sample), corner) if sample.isdigit() else (0, 0, name)
+
+
 def read_runs(folder):
-    runs = {str(log.parent.relative_to(folder)): read_run(log) for log in sorted(Path(folder).glob("**/post.log"))}
+    logs = sorted(Path(folder).glob("**/post.log"), key=lambda log: _order(log.parent.name))
+    runs = {str(log.parent.relative_to(folder)): read_run(log) for log in logs}
     if not runs:
         raise PlotError(f"no post.log under {folder}")
     return runs

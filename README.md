@@ -24,22 +24,22 @@ a code found at one temperature still holds at the other end of the range.
 
 ## Results
 
-Every figure in this table comes from one `signoff run signoff/cunis.toml -j 6` of this revision's
-design (build/signoff/cunis), run at the default ngspice tolerances before the offset, channel and
-drift benches moved to reltol 1e-4 (see the tolerance check below), at the five corners of the
-locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
--40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its extracted layout (Magic,
-capacitance only), and the other blocks from their schematics with estimated wire loads. signoff
-labels a row "met on the schematic" where any block of the run is a schematic. The worst corner or
-sample is named.
+Every figure in this table comes from the clean-clone CI run of commit a20e74a (`bash .ci/run`,
+which runs `signoff run signoff/cunis.toml -j 8`, folder build/signoff/cunis of the clone) at the
+five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
+-40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its
+extracted layout (Magic, capacitance only), and the other blocks from their schematics with
+estimated wire loads. signoff labels a row "met on the schematic" where any block of the run is a
+schematic. The worst corner or sample is named. The [datasheet](doc/datasheet.md) gives the least,
+typical and greatest value of each row from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_typical, corner from the step | 180 to 220 kHz | 199.5 kHz | tt | met |
-| channel, corner from the step | 180 to 220 kHz | 199.50 to 199.65 kHz | every corner | met |
-| offset after calibration | 1.5 mV or less | 0.37 mV | ss_cold | met |
-| offset_mismatch, 20 samples | 1.5 mV or less | 0.68 mV | tt, sample 3 | met |
-| offset_pretrim | reported | 0.08 to 0.36 mV | every corner | stretch |
+| channel_typical, corner from the step | 180 to 220 kHz | 199.52 kHz | tt | met |
+| channel, corner from the step | 180 to 220 kHz | 199.51 to 199.66 kHz | every corner | met |
+| offset after calibration | 1.5 mV or less | 0.38 mV | ss_cold | met |
+| offset_mismatch, 20 samples | 1.5 mV or less | 0.61 mV | tt, sample 3 | met |
+| offset_pretrim | reported | 0.11 to 0.37 mV | every corner | stretch |
 | offset_pretrim_mismatch, sigma | reported | 3.52 mV | tt, 20 samples | stretch |
 | dc_gain | 1.485 to 1.515 | 1.4958 | ss_cold | met |
 | settling, 0.1% of the first phase step | 45 ns or less | 37.1 ns | ss_cold | met |
@@ -48,29 +48,37 @@ sample is named.
 | trim_range | 15 mV or more | 16.35 mV | ss_cold | met |
 | supply_current | 550 uA or less | 335 uA | tt | met |
 | noise, estimate from .noise | 300 uV or less | 80.5 uV | ss_hot | stretch, met |
-| model_gain, logic_bench, logic_reset, flow_slack, flow_violations | | | | not built yet, listed in signoff/pending |
+| model_gain, model against transistors | 0.5% or less | 0.22% | ss_cold | met |
+| logic_bench, failures | 0 | 0 | Icarus | met |
+| logic_reset, unknown outputs | 0 | 0 | Icarus | met |
+| flow_slack, setup and hold at ss and ff with 5% derate | 0 ns or more | 0.123 ns (hold, ff) | flow | met |
+| flow_violations, routing DRC | 0 | 0 | flow | met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | phase_margin_phi1, holding phase | 60 deg or more | 62.0 deg | ff_cold | met |
-| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.31 mV | ff_cold | met |
+| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.34 mV | ff_cold | met |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.13 mV (clean-clone CI run, reltol 1e-4) | tt | met; 20 samples each way under Runs outside CI |
+| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.13 mV | tt | met; 20 samples each way under Runs outside CI |
 
-The run ends SIGNOFF OPEN: the model, the logic bench and reset test and the flow are not built
-yet, and signoff/pending lists them. The planted fault dac_polarity (the DAC's steering pairs on
-the opposite folding nodes, in the schematic and the layout) turns trim_range negative and is
-caught. The trim step spreads more over the mismatch run than the plan allows, which is listed
-in signoff/pending (trim_step_spread) with its three attempts. Over the 20 samples the worst step error has a mean of 0.10 step and a
-sigma of 0.055 step, so its three-sigma value (0.27 step) is just above the plan's aim of 0.25.
+The run ends SIGNOFF PASS, and signoff/core.toml ends SIGNOFF PASS in the same CI run. The three
+planted faults are caught: dac_polarity (the DAC's steering pairs on the opposite folding nodes,
+in the schematic and the layout) turns trim_range to -17.1 mV at fs_hot, c3_three_units (C3 drawn
+with three units) turns dc_gain to 0.9969 at ss_cold, and sar_sign (the search keeping a bit on
+the wrong comparator sign) gives 1047 failures in the logic bench.
+
+The trim step spreads more over the mismatch run than the plan allows, which is listed in
+signoff/pending (trim_step_spread) with its three attempts. Over the 20 samples the worst step
+error has a mean of 0.10 step and a sigma of 0.055 step, so its three-sigma value (0.27 step) is
+just above the plan's aim of 0.25.
 
 ![Channel bench at tt](doc/plots/channel.png)
 
-The plot is the channel bench at tt from the same run, drawn by tools/plot_channel.py (`make sim`
-reruns the bench and redraws it).
+The plot is the channel bench at tt from the same run, drawn by tools/plot_channel.py through
+`make datasheet` (`make sim` reruns the bench at tt and redraws it from that run).
 
 ### Core layout
 
@@ -115,8 +123,8 @@ registers' mean clock arrival, so timing repair runs once the clock tree is buil
 The detailed router left no DRC violation. The worst setup slack is that of the 10 ns bound from
 rst_n to its synchroniser, and register paths have more than 40 ns to spare. The block has 194
 cells on a die of 68.8 um by 68.8 um, and the KLayout DRC deck of ORFS finds nothing in its GDS.
-These two rows have not yet been through a whole `signoff run`, so the table above still lists
-them as not built.
+The CI run of a20e74a gave the same hold slacks (0.4903 ns slow, 0.1233 ns fast) and no routing
+violation.
 
 ## Use
 
@@ -125,6 +133,7 @@ them as not built.
 | `make build` | compiles the calibration logic for co-simulation (Icarus and Verilator) and draws the core |
 | `make sim` | runs the channel bench at typical and writes doc/plots/channel.png |
 | `make plots` | writes doc/plots/core_layout.png |
+| `make datasheet RUN=... RUN_NAME=...` | writes the electrical table of doc/datasheet.md and the plots channel.png, offsets.png and trim_codes.png from a whole sign-off run (default build/signoff/cunis) |
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml and signoff/cunis.toml |
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
 | `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
@@ -473,6 +482,24 @@ CPU-minutes were mostly its 25 offset runs of about 15 CPU-minutes each, the off
 about 130 CPU-minutes and CI about 160 in all, some 25 minutes of wall time at the six to seven
 cores that CI kept busy. This is an estimate from single runs, because no whole `signoff run` has
 been made with these decks.
+
+#### The clean-clone CI with the faster decks
+
+The clean-clone `bash .ci/run` of commit a20e74a (CI=true, empty HOME, no standard input, nothing
+else running on the 8-core machine) exited 0 in 4689 s (78 minutes), against 3407 s for the
+previous landing with the old decks, so the cuts above did not show in the wall time. The
+signoff/cunis.toml rows took 3759 s and its faults 729 s, and signoff/core.toml about 4 minutes.
+From the run folders' times:
+
+- The 25 offset runs and the 5 channel runs shared the 8 cores for the first 37 minutes. Under
+  that load an offset run took about 490 s and a channel run 750 to 860 s of wall time, more than
+  the single runs above.
+- The rows of the project's own are started last. The drift run (two transients, reltol 1e-4, no
+  xtrtol) started 43 minutes in and ran about 19 minutes, with the 20 trim samples (about 250 s
+  each under load) beside it.
+- The faults reran the trim bench and the gain deck at five corners each, 12 minutes in all.
+
+CI stays above its 30-minute aim, and signoff/pending keeps ci_time with this run.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
