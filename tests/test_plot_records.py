@@ -19,12 +19,10 @@ def test_calibrate_read_without_the_points_that_never_finished(tmp_path):
                     (0.3, 32.0, -0.11, 65.75, "")]
 
 
-def test_linearity_read_and_gain(tmp_path):
+def test_linearity_read(tmp_path):
     (tmp_path / "linearity.csv").write_text(LINEARITY)
     rows = plot_records.read_record(tmp_path / "linearity.csv", "linearity")
     assert rows[1] == (0.9, 0.9, -0.002)
-    assert plot_records.fitted_gain(rows) == pytest.approx(1.5)
-    assert plot_records.fitted_gain(rows[::-1]) == pytest.approx(1.5)
 
 
 @pytest.mark.parametrize("record, text", [

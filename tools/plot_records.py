@@ -8,6 +8,8 @@ import math
 import sys
 from pathlib import Path
 
+from model_records import RecordError, linearity_summary
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -89,16 +91,6 @@ def plot_linearity(rows, output, title):
     plt.close(figure)
 
 
-def fitted_gain(rows):
-    count = len(rows)
-    mean_in = sum(row[0] for row in rows) / count
-    mean_out = sum(row[1] for row in rows) / count
-    spread = sum((row[0] - mean_in) ** 2 for row in rows)
-    if spread == 0.0:
-        raise PlotError("linearity: one input level only")
-    return sum((row[0] - mean_in) * (row[1] - mean_out) for row in rows) / spread
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="folder written by tools/model_records.py")
@@ -114,8 +106,8 @@ def main(argv=None):
         plot_calibrate(calibrate, output / "model_calibration.png",
                        f"{label}: residual offset after calibration")
         plot_linearity(linearity, output / "model_linearity.png",
-                       f"{label}: gain {fitted_gain(linearity):.5f}, deviation from the fitted line")
-    except (PlotError, OSError) as error:
+                       f"{label}: gain {linearity_summary(linearity)['gain']:.5f}, deviation from the fitted line")
+    except (PlotError, RecordError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0
