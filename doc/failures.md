@@ -124,3 +124,13 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   trtol to 1 for xspice 'A' devices"). The offset and channel decks now set xtrtol=7, which halves
   the time points and moves the offsets by 0.014 mV at tt and ss_cold. The drift deck keeps trtol at
   1, because 7 moved its reading at 85 C by 0.03 mV (Run times in README.md).
+- **The first draft of the model records could not fail.** Its parser skipped unknown lines and
+  took `nan`, no record was held to a rule, and the settling band was 0.1% of the absolute vout,
+  about four times too wide. Its offset grid of quarter steps lined up with the search's decision
+  points, and the residual was computed from the code rather than read from the model's output.
+  tools/model_records.py now fails on a garbled or missing line, holds each record to its own
+  rule, takes the band from the step, sweeps at 0.1 mV and reads the residual at the output.
+- **The faster decks did not shorten CI.** One offset run fell from about 1260 to 431 s of CPU
+  alone, but in the clean-clone CI of a20e74a, with eight runs at once, it took about 490 s, and
+  the whole CI took 78 minutes against 57 for the previous landing. The drift run and the 20 trim
+  samples are started last and form a tail of about 20 minutes. ci_time stays in signoff/pending.
