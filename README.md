@@ -245,8 +245,10 @@ is named, and have not been rerun since, except where the row says so.
 ### Runs outside CI
 
 These make targets run outside CI, and their results are recorded here with their run folders
-under build/sweeps. They ran on this revision's extracted core and schematics, with the default
-seeds unless named. crossings and the offset runs at ss_hot, ff_cold and fs_hot ran with the
+under build/sweeps. The crossings, mismatch and drift runs ran on the extracted core and
+schematics of commit e56337c, with the default seeds unless named, before the offset, channel and
+drift decks took KLU, the 5 ns step limit, xtrtol and the start from the operating point (Run
+times), and they were not repeated with the new decks. The records runs ran on commit 5170226. crossings and the offset runs at ss_hot, ff_cold and fs_hot ran with the
 default ngspice tolerances that the benches had until the tolerance check below (so each offset
 can be off by about 0.07 mV); offset_tt_seed2, offset_ff_hot_low and both drift runs ran at
 reltol 1e-4, by the make targets' `signoff sim` commands with three or four cores each, side by
@@ -325,7 +327,7 @@ and `make drift`. The locked rows keep their samples in CI.
 
 ### Run times
 
-The whole `signoff run signoff/cunis.toml -j 6` of this revision took 38 minutes of wall time
+An earlier whole `signoff run signoff/cunis.toml -j 6`, at the default tolerances and before the model, logic and flow benches were built, took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
 
 A whole `bash .ci/run` on a clean clone of the final configuration (reltol 1e-4, no drift row)
