@@ -24,8 +24,33 @@ vcal cal_en 0 {cal*vdd}
 xdut vdd 0 ibias vref out out trim5 trim4 trim3 trim2 trim1 trim0 cal_en cunis_core
 cload out 0 1.01p
 
+* STARTING POINT
+* Signoff runs ngspice with ngbehavior=hsa, where every point of a DC sweep starts from scratch like
+* an op, and from scratch plain Newton cycles unless the bias, folding and mirror nodes start near
+* their solution. The guesses are the tt solution with its slope in temperature, and a guess 20 C
+* off still converges at tt, ss and ff. A guess that misses costs only the gmin stepping that every
+* point needed before.
+.param guess_temp=27
+.param guess_fold={vdd - 0.21 - 0.00035*(guess_temp - 27)}
+.param guess_mirror={0.72 - 0.00047*(guess_temp - 27)}
+.nodeset v(xdut.fold_p)={guess_fold} v(xdut.fold_n)={guess_fold}
+.nodeset v(xdut.xtrim_ref.fold_high)={guess_fold} v(xdut.xtrim_ref.fold_low)={guess_fold}
+.nodeset v(xdut.vbp)={vdd - 1.086 + 0.0015*(guess_temp - 27)}
+.nodeset v(xdut.vcp)={vdd - 1.267 + 0.00128*(guess_temp - 27)}
+.nodeset v(xdut.xota.mirror)={guess_mirror} v(xdut.xtrim_ref.mirror)={guess_mirror - 0.01}
+.nodeset v(xdut.vdac)={0.806 - 0.00045*(guess_temp - 27)} v(ibias)={0.702 - 0.00047*(guess_temp - 27)}
+.nodeset v(xdut.vcn)=0.95 v(out)={vref_level}
+* Newton from a guess can stop one iteration early. At the default tolerances that left out 0.2 uV
+* from the solution, and at these it agrees with gmin stepping to 0.01 uV.
+.options reltol=1e-7 vntol=1e-10
+
 .control
 * CODES AT THE CORNER
+* The guesses follow the corner's temperature, which needs the deck read again.
+if $temp <> 27
+  alterparam guess_temp = $temp
+  reset
+end
 op
 let vos_100000 = v(out) - v(vref)
 alter vcode dc = 63.5
@@ -74,6 +99,7 @@ wrdata trim_codes.dat offset_input_mv
 * EVERY CODE AT -40 C
 * A reset puts the deck's temperature back, so the new one is set after it. The reference
 * diode's voltage on ibias shows that the temperature took effect.
+alterparam guess_temp = -40
 reset
 option temp=-40
 dc vcode 0.5 63.5 1
@@ -94,6 +120,7 @@ let step_error_steps = vecmax(abs(steps - 1))
 set cold = $curplot
 
 * END CODES AT 85 C
+alterparam guess_temp = 85
 reset
 option temp=85
 dc vcode 0.5 63.5 63

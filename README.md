@@ -503,6 +503,71 @@ From the run folders' times:
 
 CI stays above its 30-minute aim, and signoff/pending keeps ci_time with this run.
 
+#### Trim deck
+
+A trim run made 135 operating points (five ops, the 64 codes at the corner and at -40 C and the
+two end codes at 85 C), and every one of them went through dynamic gmin stepping. There are two
+causes, both found on copies of `signoff sim` run folders:
+
+- signoff's .spiceinit sets ngbehavior=hsa, and in HSPICE mode ngspice starts every point of a DC
+  sweep from scratch like an op, so no point starts from its neighbour. The same sweep without hsa
+  fell back to gmin stepping only at its first point.
+- From scratch, plain Newton never converges on the core. It still failed after 1000 iterations,
+  at reltol = 1e-2 and with the floor() sources replaced by fixed ones. On the schematic it failed
+  on the bias with the OTA alone and on the bias with the trim reference alone, even after 5000
+  iterations, while the bias alone converged. Gmin stepping then took 400 to 750 iterations an op.
+
+The deck now gives .nodeset guesses for the bias gates vbp and vcp, the four folding nodes, the
+two mirror gates, vdac, vcn, ibias and out. They are the tt solution with a linear slope in
+temperature, vbp, vcp and the folding nodes taken from vdd, and `alterparam` with a `reset` sets
+them for each temperature the deck runs at. Every op then converges directly in about 20
+iterations. At tt, ss and ff, at -40, 27 and 85 C, guesses made for a temperature 20 C off still
+converged directly. Smaller sets of guesses, and guesses that do not follow temperature, fell back
+to gmin stepping at some of these.
+
+Newton from a guess can stop one iteration early. At the default tolerances the op at tt read out
+0.19 uV from the gmin solution, and a first trial with guesses on the folding nodes alone at
+reltol = 1e-6 (trim_ns_ff_cold, not kept) read step_error_steps = 0.0058 at ff_cold against 0.0047.
+The deck therefore runs at reltol = 1e-7 and vntol = 1e-10, which costs about one iteration an op.
+A quasi-static transient through the 64 codes was also tried and took 38 s of CPU for one sweep
+at tt, so it was not kept.
+
+Each row below is one `signoff sim ... trim --samples 0` run of this revision (trim_guess_tt,
+trim_guess_ss_cold, trim_guess_ff_cold) or a mismatch sample of trim_guess_mc (`--samples 2`),
+with the core extracted. Each run folder was copied and run by hand with ngspice under
+/usr/bin/time, once with its own deck and once with the previous deck, two runs at a time on the
+shared 8-core machine at a load of about 5. The differences are the largest over the figures of
+each kind and over the 64 rows of trim_codes.dat.
+
+| Run | CPU before | CPU after | gmin fallbacks before, after | mV figures | volt figures | step_drift_pct | step_error_steps | trim_codes.dat |
+|---|---|---|---|---|---|---|---|---|
+| tt | 210 s | 14 s | 135, 0 | 1e-8 mV | 3e-10 V | 7e-8 | 8e-9 | 1e-8 mV |
+| ss_cold | 168 s | 20 s | 135, 0 | 2e-7 mV | 5e-8 V | 5e-5 | 2e-9 | 9e-9 mV |
+| ff_cold | 247 s | 16 s | 135, 0 | 8e-6 mV | 4e-10 V | 4e-5 | 5e-7 | 8e-6 mV |
+| tt, sample 1 | 197 s | 20 s | 135, 0 | 1e-9 mV | 3e-11 V | 4e-8 | 9e-10 | 6e-9 mV |
+| tt, sample 2 | 226 s | 18 s | 135, 0 | 1e-8 mV | 3e-11 V | 4e-8 | 1e-8 | 1e-8 mV |
+
+The figures themselves, before and after to the digits shown:
+
+| Run | range_mv | step_mv | vos_100000_mv | step_cold_mv | step_drift_pct | step_error_steps |
+|---|---|---|---|---|---|---|
+| tt | 16.49243 | 0.31905 | 0.11172 | 0.31713 | 1.2689 | 0.004874 |
+| ss_cold | 16.34816 | 0.31626 | 0.12641 | 0.31671 | 1.3237 | 0.005151 |
+| ff_cold | 16.38957 before, 16.38956 after | 0.31694 | 0.11844 | 0.31742 | 1.2539 | 0.004745 |
+| tt, sample 1 | 15.58165 | 0.30721 | 0.93243 | 0.29903 | 1.7831 | 0.070678 |
+| tt, sample 2 | 17.40231 | 0.33542 | 3.68740 | 0.33350 | 1.6474 | 0.066134 |
+
+With the new deck alone, `signoff sim` at ss_hot and fs_hot (trim_guess_hot) and at tt with all 20
+samples (trim_guess_mc20) fell back to gmin stepping nowhere. trim_guess_mc20 took 374 s of CPU
+for its 21 runs and gave trim_step_error = 0.267 step at sample 12, as in the table at the top.
+The planted fault dac_polarity, applied to a scratch copy with this deck, still reads
+range_mv = -17.02 mV at tt (trim_fault_tt, 23 s including signoff's setup). It was not rerun at
+the other four corners.
+
+The sweep at the corner runs with cal_en still high from the op before it, so trim_codes.dat and
+the datasheet's trim plot include the calibration unit's half step (-0.27 mV at the input at tt).
+The deck was left so, and the figures above are compared with that in both decks.
+
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
 the crossings of the specification's ranges are in doc/crossings.md.

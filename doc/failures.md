@@ -102,9 +102,13 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **The drift reading failed on the restored code.** It reused the whole offset reading, which now
   also needs the search ramps, and a restored code has none. The drift bench now reads the offset
   alone.
-- **DC sweeps of the core went through gmin stepping at every point.** Under ngbehavior=hsa a sweep
-  of the trim code did not converge from the previous point, which made 3 x 64 points take 48 s. The
-  trim bench sweeps the 64 codes at -40 C only and takes the end codes at 85 C.
+- **DC sweeps of the core went through gmin stepping at every point.** Under ngbehavior=hsa ngspice
+  solves every point of a DC sweep from scratch, and from scratch plain Newton never converges on
+  the core. The trim bench first cut its sweeps to the 64 codes at -40 C and the end codes at 85 C.
+  It now gives .nodeset guesses for the bias, folding and mirror nodes that follow the temperature,
+  and every point converges directly. The bench runs at reltol = 1e-7 and vntol = 1e-10, because
+  Newton from a guess stopped 0.2 uV short on out at the default tolerances. A trim run at tt fell
+  from 210 to 14 s of CPU with every figure within 0.00001 mV (Run times in README.md).
 - **Offset readings carried 0.07 mV of numerical error.** The worst sample of the mismatch run at tt
   (sample 3) read 0.676 mV at the default tolerances and 0.606 mV with reltol = 1e-4 and
   chgtol = 1e-16. chgtol alone gave 0.606 mV and reltol alone 0.616 mV. The offset, channel and drift
