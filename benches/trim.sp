@@ -88,8 +88,9 @@ let vos_000000_mv = op3.vos_000000*1000
 print range_mv step_mv cal_shift_mv vos_100000_mv vos_111111_mv vos_000000_mv
 
 * EVERY CODE AT THE CORNER
-* For the datasheet's plot of the offset against the code, at the filter input
+* For the datasheet's plot of the offset against the code, at the filter input, in filter mode
 set corner = $curplot
+alter vcal dc = 0
 dc vcode 0.5 63.5 1
 let offset_input_mv = {$corner}.gain_to_input*(v(out) - v(vref))*1000
 set wr_singlescale

@@ -564,9 +564,10 @@ The planted fault dac_polarity, applied to a scratch copy with this deck, still 
 range_mv = -17.02 mV at tt (trim_fault_tt, 23 s including signoff's setup). It was not rerun at
 the other four corners.
 
-The sweep at the corner runs with cal_en still high from the op before it, so trim_codes.dat and
-the datasheet's trim plot include the calibration unit's half step (-0.27 mV at the input at tt).
-The deck was left so, and the figures above are compared with that in both decks.
+In both decks above, the sweep at the corner ran with cal_en still high from the op before it, so
+trim_codes.dat included the calibration unit's half step (-0.27 mV at the input at tt). The sweep
+now sets cal_en low first. At tt (trim_m) code 32 then reads 0.1862 mV, 1.667 times vos_100000_mv,
+and the printed figures are unchanged, because none of them comes from that sweep.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at

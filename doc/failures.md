@@ -138,3 +138,6 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   alone, but in the clean-clone CI of a20e74a, with eight runs at once, it took about 490 s, and
   the whole CI took 78 minutes against 57 for the previous landing. The drift run and the 20 trim
   samples are started last and form a tail of about 20 minutes. ci_time stays in signoff/pending.
+- **The datasheet's trim plot carried the calibration unit.** The 64-code sweep at the corner ran
+  straight after the op with cal_en high, so every code read half a step low (-0.27 mV at the input
+  at tt). The sweep now sets cal_en low first. No printed figure came from it.
