@@ -14,6 +14,8 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 * Start near the low settled output so that only the finite-gain residue is left to settle
 .ic v(vout)={vref_level + 1.5*(vin_low - vref_level)} v(xdut.sum)={vref_level}
 
+* xtrtol stays at ngspice's XSPICE value of 1 here, because 3 moved dc_gain at ff_cold by 1.3e-4.
+* A 5 ns step limit moved it by 2.6e-5 there, so the limit stays at 1 ns.
 * At the default reltol the low level wanders by about 0.1 mV at ff_cold instead of settling at
 * first order, and the fit over a short level turned that into a gain error of 0.003.
 .options klu reltol=1e-4
@@ -26,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata gain.dat v(clk) v(vsource) v(vout) v(vref)
+rusage time tranpoints accept rejected
 quit
 .endc
 

@@ -13,13 +13,18 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 .ic v(vout)={vref_level + 1.5*(vin_low - vref_level)} v(xdut.sum)={vref_level}
 
 .save v(xdut.phi1) v(xdut.phi2) v(vsource) v(vout) v(vref)
+.options klu
+* The settling time is read from the time points themselves, so the 0.05 ns step limit stays. At
+* 0.1 ns it read 0.14 ns shorter at ss_cold.
 .tran 0.02n {stop_time} 0 0.05n
 
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 run
 wrdata settle.dat v(xdut.phi1) v(xdut.phi2) v(vsource) v(vout) v(vref)
+rusage time tranpoints accept rejected
 quit
 .endc
 

@@ -407,6 +407,57 @@ applies the reset at time zero. The 50 ns at code 0 pull the output 12 mV away f
 value, and the residue that is left does not settle at first order within the few readings of
 each level.
 
+The time steps of the kept deck were then tried against the 2e-5 that dc_gain may move. Every
+run below is the extracted core with the other blocks from their schematics. The gain_ref runs are
+`signoff sim` runs of the kept deck, and the others were run by hand from copies of their run
+folders with one change each. A period of the kept deck takes about 600 time points, 520 of them
+in the first 10 ns after the two clock edges, and the deck rejects about one step in four
+(gain_base_tt: 15,573 accepted, 5,727 rejected, 71,221 Newton iterations, 77% of its 314 s in
+device evaluation, 2 s in the operating point).
+
+| Run | Change | Time points | CPU | dc_gain | Against the kept deck |
+|---|---|---|---|---|---|
+| gain_ref_tt | none | 15,573 | 386 s | 1.498812 | |
+| gain_ref_ss_cold | none | 16,071 | 411 s | 1.495774 | |
+| gain_ref_ff_cold | none | 16,095 | 384 s | 1.498999 | |
+| gain_base_tt | none, by hand | 15,573 | 314 s | 1.498812 | 0 |
+| gx_tt | `set xtrtol=7` | 8,822 | 217 s | 1.498887 | +7.5e-5 |
+| gx3_tt | `set xtrtol=3` | 11,213 | 235 s | 1.498815 | +3.5e-6 |
+| gx3_ss_cold | the same | 11,315 | 237 s | 1.495789 | +1.5e-5 |
+| gx3_ff_cold | the same | 11,677 | 264 s | 1.498873 | -1.3e-4 |
+| gx3t5_tt | `set xtrtol=3` and a 5 ns step limit | 9,791 | 234 s | 1.498834 | +2.2e-5 |
+| gt5_ff_cold | a 5 ns step limit | 14,610 | 334 s | 1.499024 | +2.6e-5 |
+
+No change stayed within 2e-5 at every corner, so the deck keeps trtol at 1 and the 1 ns limit,
+and now only prints its time points. Its `signoff sim` run gain_rusage_tt read the same 15,573
+time points and the same dc_gain to the last digit. The high level is still far from settled
+at the end of the run, and the first-order fit extrapolates both levels, so a few microvolts of
+difference in the readings become some 1e-5 in the gain. At ff_cold the low level settles to a
+value that follows the time steps. With xtrtol at 3 it ended 61 uV higher than the kept deck.
+The model bench and the fault c3_three_units were not rerun, because the deck computes the same
+figures. The CPU times are those of the ngspice process (signoff's whole run for gain_ref), with
+four to eight other runs on the 8-core machine, so the time points compare the runs better.
+
+#### Settle deck
+
+The settle deck reads the settling time from its own time points, so its 0.05 ns step limit binds
+at 25,253 of its 26,541 time points (settle_base_ss_cold), 20,832 of them before the input step.
+It now takes `.options klu` and `set xtrtol=7`. Runs at ss_cold, extracted core:
+
+| Run | Change | Time points | CPU | settle_ns |
+|---|---|---|---|---|
+| settle_ref_ss_cold | none, `signoff sim` | 26,541 | 380 s | 37.120 |
+| settle_base_ss_cold | none, by hand | 26,541 | 353 s | 37.120 |
+| settle_kx_ss_cold | KLU and xtrtol 7, by hand | 26,166 | 307 s | 37.105 |
+| settle_kxt1_ss_cold | and a 0.1 ns step limit, not kept | 13,244 | 159 s | 36.976 |
+| settle_kx_final | KLU and xtrtol 7, `signoff sim` of the committed deck | 26,166 | 301 s | 37.105 |
+
+KLU and xtrtol move settle_ns by 0.015 ns and take about a fifth less CPU (301 s against 380 s
+for the whole `signoff sim` run). Almost all of the saving is KLU, because xtrtol changes only
+the few steps that the limit does not set. The 0.1 ns limit halves the time points but moves
+settle_ns by 0.14 ns, so it was dropped. The row is also judged at ss_hot, which was not run with
+the new deck.
+
 #### Offset, channel and drift decks
 
 An offset run at tt took 51,821 time points, about 600 a clock period while the filter runs and
