@@ -554,6 +554,54 @@ From the run folders' times:
 
 CI stays above its 30-minute aim, and signoff/pending keeps ci_time with this run.
 
+The faults start when the last row has finished, and signoff shares the 8 cores among the three,
+so each ran two corners at a time. c3_three_units reran the gain deck in three rounds of about
+270 s, and dac_polarity the trim bench in three rounds of about 180 s.
+
+#### Where an offset run spends its time
+
+The 25 offset runs are most of a CI. We profiled copies of the offset/tt run folder of that CI,
+stopped at 3 us (1.34 us of search), with `rusage all`, one thread and signoff's .spiceinit
+(prof_v0). The circuit has 3414 equations and about 640 MOSFETs, 447 of them in the extracted
+core.
+
+- Device evaluation takes 79% of the analysis time (142 of 181 s), factorisation 8%, the
+  truncation-error checks 3% and the solves 2%.
+- Each attempted time point takes four Newton iterations, and 29% of the attempted points are
+  rejected.
+- Before release the run takes 275 accepted points a clock period and during the search about
+  200. Four in five fall within 8 ns of one of the two clock edges.
+
+Solver settings were then tried on the same 3 us copy, two to four runs at a time beside other
+work on the 8-core machine, so the iterations compare the runs better than the CPU times.
+
+| Run | Change | Attempted points | Accepted points | Iterations | CPU |
+|---|---|---|---|---|---|
+| prof_v0 | none | 10,165 | 7,254 | 40,761 | 182 s |
+| prof_v1 | method=gear | 14,277 | 10,144 | 53,518 | 249 s |
+| prof_v2 | abstol=1e-10 | 10,158 | 7,261 | 40,361 | 170 s |
+| prof_v3 | abstol=1e-9 | 10,292 | 7,278 | 40,703 | 179 s |
+| prof_v4 | chgtol=1e-13 | 3,913 | 2,966 | 18,582 | 85 s |
+| prof_v5 | bypass=1 | 10,185 | 7,269 | 40,855 | 141 s |
+
+The charge tolerance sets the time points, so the promising settings were run to the end at tt,
+ss_cold and tt sample 3 and read against the CI's figures (0.208, 0.379 and 0.610 mV after
+calibration; sample 3 is within 0.004 mV of the run at chgtol = 1e-16).
+
+| Runs | Change | Attempted points (tt) | CPU (tt) | Offset after calibration, tt, ss_cold, sample 3 |
+|---|---|---|---|---|
+| f13 | chgtol=1e-13 | 11,595 | 276 s | 0.860, 0.406, 1.432 mV |
+| c2 | chgtol=2e-14 | 22,889 | 409 s | 0.169, not run, 0.623 mV |
+| r3 | reltol=1e-3, chgtol=1e-15, trtol 1 | 44,162 | 687 s | 0.179, not run, 0.608 mV |
+| by | bypass=1 | 28,804 | 372 s | 0.194, 0.385, 0.647 mV |
+
+None was kept. A looser charge tolerance moves the offsets by up to 0.8 mV at 1e-13 and by 0.04 mV
+at 2e-14 for a fifth fewer points. Bypass saves about a fifth of the device evaluations but moves
+sample 3 by 0.037 mV, most of the 0.05 mV that a change may take. The offset deck therefore keeps
+its numerics: about 29,000 attempted points of four iterations each, 430 to 490 s a run. The 25
+offset runs alone then need 22 to 26 minutes of the 8 cores, and with the 5 channel runs about
+27, before any other bench or fault runs.
+
 #### Trim deck
 
 A trim run made 135 operating points (five ops, the 64 codes at the corner and at -40 C and the
