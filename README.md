@@ -598,7 +598,11 @@ calibration; sample 3 is within 0.004 mV of the run at chgtol = 1e-16).
 None was kept. A looser charge tolerance moves the offsets by up to 0.8 mV at 1e-13 and by 0.04 mV
 at 2e-14 for a fifth fewer points. Bypass saves about a fifth of the device evaluations but moves
 sample 3 by 0.037 mV, most of the 0.05 mV that a change may take. The offset deck therefore keeps
-its numerics: about 29,000 attempted points of four iterations each, 430 to 490 s a run. The 25
+its numerics: about 29,000 attempted points of four iterations each, 430 to 490 s a run. Shorter
+readings would take fewer periods, but eight period means instead of twelve, read from the same
+CI's 25 waveforms with release and stop four periods earlier, moved the offset after calibration
+by up to 0.044 mV (ff_cold) and the pre-trim offset by up to 0.043 mV (sample 6), so the readings
+stay at twelve. The 25
 offset runs alone then need 22 to 26 minutes of the 8 cores, and with the 5 channel runs about
 27, before any other bench or fault runs.
 
