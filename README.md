@@ -438,6 +438,42 @@ The model bench and the fault c3_three_units were not rerun, because the deck co
 figures. The CPU times are those of the ngspice process (signoff's whole run for gain_ref), with
 four to eight other runs on the 8-core machine, so the time points compare the runs better.
 
+A deck that simulates each input level on its own was tried next and not kept. The logic was
+replaced by its reset levels as plain sources (trim 100000, cal_en, out_rst and comp_clk low, as a
+short run of the kept deck showed on its trim and control pins), so the circuit held no XSPICE
+device. Each level started from its ideal output, 1.5 x (vin - vref) from vref, and ran 16 periods
+in a transient of its own, the second after `alterparam` and `reset`. The gain was read from
+first-order fits over 14 periods of each level. All runs below are `signoff sim` runs of that
+deck (extracted core, schematic network). Time points are those of both transients together, and
+CPU is that of the ngspice process, with four to seven other runs on the machine.
+
+| Run | Deck | Time points | CPU | dc_gain |
+|---|---|---|---|---|
+| g2_present_tt | kept deck | 15,573 | 261 s of analysis | 1.498812 |
+| g2_dev_tt | two levels, trtol 7 | 10,792 | 184 s | 1.49886 from measure.gain as it stands, see below |
+| g2_t1_tt | two levels, trtol 1 | 19,007 | 341 s | 1.498914 |
+| g2_t1_ss_cold | the same | 19,644 | 360 s | 1.495761 |
+| g2_t1_ff_cold | the same | 19,542 | 359 s | 1.498928 |
+
+At trtol 7 the period readings scattered by about 2 uV and the low level crept 8 to 14 uV above
+the readings at trtol 1 within ten periods, so fits over different windows of the same run
+differed by up to 50 uV. At trtol 1 a period costs about 600 time points, as in the kept deck, so
+the deck saves time only through fewer periods. At ss_cold and ff_cold the gain lies within
+1.3e-5 of the 75-period runs, but at tt it reads 1.0e-4 above both gain_base_tt and the kept deck.
+The low levels agree within 1 uV. The high level does not: it settles 40 uV higher when it starts
+from its own initial condition than after the step from the low level.
+
+The cause is the comparator's tail node, which floats while comp_clk is low. In the kept deck it
+follows the step in vout only through the subthreshold current of the input pair. A run of the
+kept deck with that node saved (g2_tail, by hand) shows it at 0.799 V on the low level and rising
+from 0.804 to 0.901 V over the high level, still 3 to 4 mV a period at the end, while its
+operating point on the high level is 1.051 V. The kept deck and the 75-period runs therefore read
+the high level while the comparator still loads vout with a slow drift. The separate-level deck
+starts that node settled, which is closer to a chip whose input has been held, and its gain at
+tt (1.498914) lies nearer the model's 1.498961 (model_r4_tt). It misses the rule that a new gain
+deck must land within 3e-5 of the references at tt, so the kept deck was not changed. The model
+bench and the fault c3_three_units were not run with the separate-level deck.
+
 #### Settle deck
 
 The settle deck reads the settling time from its own time points, so its 0.05 ns step limit binds
