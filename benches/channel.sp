@@ -1,9 +1,16 @@
-CUNIS channel: power-up, calibration, then a 0.7 to 1.1 V input step
+CUNIS channel: calibration, then a 0.7 to 1.1 V input step
 
 .include fixture.spice
 
 .param vin_low=0.7 vin_high=1.1
-.param release=2.06u step_time=10.02u stop_time=14u
+
+* START AND TIMING
+* The run starts from the operating point at full supply with the logic in reset. The search
+* empties the integrator before each trial, so a short reset is enough. The step, the stop and
+* the supply_ua window keep their place relative to release.
+.param supply_start={vdd} bias_start=10u
+.param release=0.66u step_time=8.62u stop_time=12.6u
+.ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT STEP
 vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high})
@@ -13,7 +20,7 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 .meas tran calibrated when v(cal_done)={vdd/2} rise=1
 .meas tran cal_cycles param='(calibrated - released)/100n'
 * Fourteen whole clock periods between calibration and the step
-.meas tran supply_average avg i(vsupply) from=8.55u to=9.95u
+.meas tran supply_average avg i(vsupply) from=7.15u to=8.55u
 .meas tran supply_ua param='-supply_average*1e6'
 
 .save v(clk) v(vsource) v(vout) v(vref) v(rst_n) v(cal_done) v(cal_en) i(vsupply)

@@ -9,8 +9,16 @@ CUNIS drift: calibrate at one temperature, then restore the code at the other an
 
 * Cold to hot; reverse=1 calibrates hot and reads cold
 .param reverse=0
-.param release=2.06u
 .csparam reverse={reverse}
+
+* START AND TIMING
+* Both runs start from the operating point at full supply with the logic in reset. The search
+* empties the integrator before each trial, so the calibrating run is released early. The read
+* needs 1.66 us before release for its pre-trim reading, as in the offset deck.
+.param supply_start={vdd} bias_start=10u
+.param release=0.66u
+.csparam cal_release={release}
+.ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT AT THE REFERENCE
 vsource vsource 0 {vref_level}
@@ -27,7 +35,10 @@ dtherm therm 0 thermometer
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
 .options reltol=1e-4 klu
 .control
-* xtrtol stays at ngspice's XSPICE value here, because 7 moved the offset read at 85 C by 0.03 mV.
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit. xtrtol restores it,
+* which moved the offset read at 85 C by 0.035 mV against a run at reltol 1e-5 and left the
+* search ramps unchanged to five digits.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
@@ -38,27 +49,28 @@ set read_temp = "$&read_temp"
 
 * CALIBRATE
 option temp=$cal_temp
-tran 0.5n 8.9u 0 5n
+tran 0.5n 7.5u 0 5n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 meas tran therm_cal_v find v(therm) at=1.5u
 meas tran cal_done_at when v(cal_done)=$&half rise=1
-let cal_cycles = (cal_done_at - 2.06u)/100n
+let cal_cycles = (cal_done_at - cal_release)/100n
 let code = floor((32*v(trim5)[last] + 16*v(trim4)[last] + 8*v(trim3)[last] + 4*v(trim2)[last] + 2*v(trim1)[last] + v(trim0)[last])/v(vdd)[last] + 0.5)
 set held = "$&code"
 echo "cal_temp = $cal_temp"
 echo "cal_cycles = $&cal_cycles"
 echo "cal_code = $held"
+rusage time tranpoints accept rejected
 
 * RESTORE AND READ
 * The reset puts the deck's temperature back, so the new one is set after it. The logic starts
 * afresh, which drift.dat shows: cal_done low at reset release, then high again after the load.
 alterparam load_trim=1
 alterparam stored_code=$held
-alterparam release=3.06u
+alterparam release=1.66u
 reset
 option temp=$read_temp
-tran 0.5n 5.1u 0 5n
+tran 0.5n 3.7u 0 5n
 meas tran therm_read_v find v(therm) at=1.5u
 echo "read_temp = $read_temp"
 let held_code = 0*time + $held

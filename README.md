@@ -205,13 +205,14 @@ at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V a
 ## Verification
 
 Benches are plain ngspice decks under benches/. Those in which the logic acts include
-benches/fixture.spice, which ramps the supply with rst_n low and runs cunis_cal through d_cosim.
+benches/fixture.spice, which holds rst_n low and runs cunis_cal through d_cosim. The offset, channel
+and drift decks start it from the operating point at full supply, and the others ramp the supply.
 tools/measure.py reads the waveforms that the decks write and prints the figures that need a fit
 or an average over whole clock periods. Its tests are in tests/.
 
 | Bench | Figures | Method |
 |---|---|---|
-| channel | corner_khz, cal_cycles, supply_ua | power-up, calibration, 0.7 to 1.1 V step; first-order fit of period means after the step |
+| channel | corner_khz, cal_cycles, supply_ua | calibration from the operating point, 0.7 to 1.1 V step; first-order fit of period means after the step |
 | offset | offset_mv, offset_pretrim_mv, cal_null_code, unseen_mv | input at vref; each offset is the final value of a first-order fit to twelve period means; the search ramps give the code at which calibration sees zero, and unseen_mv is the filter-mode offset at the kept code less what that code predicts |
 | gain | dc_gain | logic held in reset, settled output at 0.7 and 1.1 V |
 | settle | settle_ns | first integrating phase after a full-scale step, to 0.1% of that phase's step |
@@ -502,6 +503,71 @@ From the run folders' times:
 - The faults reran the trim bench and the gain deck at five corners each, 12 minutes in all.
 
 CI stays above its 30-minute aim, and signoff/pending keeps ci_time with this run.
+
+#### Drift and channel decks from the operating point
+
+The drift and channel decks now start from the operating point at full supply with the logic in
+reset, as the offset deck does (supply_start at vdd, bias_start at 10 uA, and .ic on vout and the
+summing node at vref). The calibration search empties the integrator before every trial, so a run
+that only calibrates needs no settled output at release. The changes are:
+
+- drift, calibrating run: release at 0.66 us instead of 2.06 us, stop at 7.5 us instead of 8.9 us,
+- drift, read run: release at 1.66 us instead of 3.06 us, stop at 3.7 us instead of 5.1 us, which
+  keeps the 1.66 us that the pre-trim reading needs and the same 2.04 us after release,
+- drift, both runs: `set xtrtol=7`,
+- channel: release at 0.66 us, supply_ua window from 7.15 to 8.55 us, step at 8.62 us and stop at
+  12.6 us, each 1.4 us earlier, so the window and the step keep their place relative to release
+  and cal_done.
+
+All runs are at tt unless named, with the extracted core and the other blocks from their
+schematics. drift_final_rev ran with `--at reverse=1`. drift_ref is the previous deck at reltol 1e-5, and drift_v1 and drift_v3 are
+variants, all three run by hand from copies of the drift_base run folder. drift_v1 and drift_v3
+also wrote the calibrating run's waveform. The other runs are `signoff sim` runs. Time points are
+accepted ones. CPU is the user time of the ngspice process (/usr/bin/time for the hand runs, the
+run folder's file times for the `signoff sim` runs, whose processes were CPU bound). The machine
+carried 6 to 9 busy processes during drift_base, drift_ref and drift_v1 and 4 to 6 afterwards,
+so the time points compare the decks better than the CPU times do.
+
+| Run | Deck | Points, calibrating run | Points, read run | CPU | offset_mv | offset_pretrim_mv |
+|---|---|---|---|---|---|---|
+| drift_base | previous | 33,173 | 24,559 | about 1415 s | 0.1279 | 0.1289 |
+| drift_ref | previous at reltol 1e-5, reference | 68,133 | 51,349 | 2219 s | 0.1299 | 0.1298 |
+| drift_v1 | operating point, release 1.66 us in both runs, no xtrtol | 33,483 | 19,151 | 994 s | 0.1283 | 0.1308 |
+| drift_v3 | operating point, calibrating run released at 0.66 us, xtrtol in both runs | 14,634 | 9,996 | 566 s | 0.1650 | 0.1645 |
+| drift_final_tt | the committed deck | 14,634 | 9,996 | about 480 s | 0.1650 | 0.1645 |
+| drift_final_rev | the committed deck with reverse=1 (calibrates at 85 C, reads at -40 C) | 14,289 | 10,203 | about 420 s | 0.2832 | 0.2869 |
+| drift_rev_t1 | the same with trtol 1 in the read run, by hand from a copy of its run folder | 14,289 | 20,317 | 510 s | 0.2699 | 0.2685 |
+
+Every cold-to-hot run kept code 32 with cal_cycles 65.908 to 65.909 and load_cycles 3.903, and
+cal_done was 8 nV at the read run's release, so the logic restarted. The search ramps that
+drift_v1 and drift_v3 wrote agree to five digits (-5765.5 V/s at code 32, null code 32.1094), so
+neither the earlier release nor xtrtol reaches the code. The start from the operating point moves
+the reading by 0.002 mV. xtrtol in the read run moves it by 0.035 mV from the reference (0.165
+against 0.130 mV). That is the largest change here and stays within 0.05 mV of the tightest run,
+so it was kept. The committed deck read the same figures as drift_v3 to the last digit,
+in 327 s and 147 s of analysis time for its two runs against 565 s for the read run of drift_base
+alone.
+
+The reverse runs also kept code 32 (cal_cycles 65.909), with cal_done at 4 nV at the read run's
+release. Read at -40 C, xtrtol moves the offset by 0.013 mV against the same run at trtol 1, and
+the older drift_hot_to_cold run read 0.27 mV nominal (Runs outside CI). No reference at
+reltol 1e-5 was run for reverse=1.
+
+The channel runs compare the previous deck (base) with the committed one (op):
+
+| Run | Points | Analysis time | corner_khz | cal_cycles | supply_ua |
+|---|---|---|---|---|---|
+| channel_base_tt | 31,972 | 666 s | 199.5218 | 65.9039 | 334.902 |
+| channel_op_tt | 29,062 | 530 s | 199.5250 | 65.9039 | 334.862 |
+| channel_base_ss_cold | 32,462 | 653 s | 199.6555 | 65.9054 | 319.197 |
+| channel_op_ss_cold | 29,841 | 629 s | 199.6550 | 65.9054 | 319.172 |
+
+corner_khz moved by 0.003 kHz at tt and 0.0005 kHz at ss_cold, cal_cycles did not move, and
+supply_ua moved by 0.040 and 0.025 uA. The channel saves about a tenth of its time points, in
+proportion to the 1.4 us of simulated time that it no longer needs. The power-up itself was cheap
+(drift_v1's calibrating run took as many points as drift_base's, with 0.4 us less to simulate).
+The other corners, the mismatch samples of sweeps/drift.toml and a whole `signoff run` were not
+run with these decks.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
