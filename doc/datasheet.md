@@ -100,7 +100,8 @@ periods after cal_done before it compares vout with a threshold.
 ## Curves
 
 The step response of the channel bench at tt: a start from the operating point with rst_n low,
-calibration, then a 0.7 to 1.1 V input step. The corner frequency is fitted to the period means after the step.
+calibration, then a 0.7 to 1.1 V input step. The corner frequency is fitted to the period means
+after the step.
 
 ![Channel step response](plots/channel.png)
 
