@@ -14,8 +14,6 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 * Start near the low settled output so that only the finite-gain residue is left to settle
 .ic v(vout)={vref_level + 1.5*(vin_low - vref_level)} v(xdut.sum)={vref_level}
 
-* xtrtol stays at ngspice's XSPICE value of 1 here, because 3 moved dc_gain at ff_cold by 1.3e-4.
-* A 5 ns step limit moved it by 2.6e-5 there, so the limit stays at 1 ns.
 * At the default reltol the low level wanders by about 0.1 mV at ff_cold instead of settling at
 * first order, and the fit over a short level turned that into a gain error of 0.003.
 .options klu reltol=1e-4
@@ -24,6 +22,9 @@ vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high
 .tran 0.5n {stop_time} 0 1n
 
 .control
+* With XSPICE devices ngspice cuts trtol to 1. Restoring 7 moved dc_gain by 1e-4 at most, the
+* size of the comparator's own slow drift on vout.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
