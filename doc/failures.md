@@ -75,8 +75,8 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   tail node floats while comp_clk is low, so after the input step it climbs toward its new level
   through subthreshold current alone (0.80 to 0.90 V in 15 periods, against 1.05 V settled). A
   deck that started the high level from its own operating point read dc_gain 1.0e-4 higher at tt
-  than the kept deck. The kept deck stays as it is, and a faster gain deck needs that node settled
-  in both the old and the new reading before the two can be compared.
+  than the kept deck. That deck was not kept. Because readings of the gain can't be compared more
+  closely than this drift allows, the kept deck took xtrtol=7, which moved dc_gain by 1e-4 at most.
 - **DC gain read 1% low (1.4853 at tt).** The gain bench first averaged vout over whole clock
   periods. That average includes the kick at the start of each integrating phase, whose area
   scales with the signal, so it showed up as a gain error. The gain bench now reads the settled
