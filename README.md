@@ -24,7 +24,7 @@ a code found at one temperature still holds at the other end of the range.
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit a20e74a (`bash .ci/run`,
+Every figure in this table comes from the clean-clone CI run of commit 52921eb (`bash .ci/run`,
 which runs `signoff run signoff/cunis.toml -j 8`, folder build/signoff/cunis of the clone) at the
 five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 -40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its
@@ -35,7 +35,7 @@ typical and greatest value of each row from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_typical, corner from the step | 180 to 220 kHz | 199.52 kHz | tt | met |
+| channel_typical, corner from the step | 180 to 220 kHz | 199.53 kHz | tt | met |
 | channel, corner from the step | 180 to 220 kHz | 199.51 to 199.66 kHz | every corner | met |
 | offset after calibration | 1.5 mV or less | 0.38 mV | ss_cold | met |
 | offset_mismatch, 20 samples | 1.5 mV or less | 0.61 mV | tt, sample 3 | met |
@@ -48,7 +48,7 @@ typical and greatest value of each row from the same run.
 | trim_range | 15 mV or more | 16.35 mV | ss_cold | met |
 | supply_current | 550 uA or less | 335 uA | tt | met |
 | noise, estimate from .noise | 300 uV or less | 80.5 uV | ss_hot | stretch, met |
-| model_gain, model against transistors | 0.5% or less | 0.22% | ss_cold | met |
+| model_gain, model against transistors | 0.5% or less | 0.21% | ss_cold | met |
 | logic_bench, failures | 0 | 0 | Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | met |
 | flow_slack, setup and hold at ss and ff with 5% derate | 0 ns or more | 0.123 ns (hold, ff) | flow | met |
@@ -62,7 +62,7 @@ Rows of the project's own, from the same run:
 | offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.34 mV | ff_cold | met |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.13 mV | tt | met; 20 samples each way under Runs outside CI |
+| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.17 mV | tt | met; 20 samples each way under Runs outside CI |
 
 The run ends SIGNOFF PASS, and signoff/core.toml ends SIGNOFF PASS in the same CI run. The three
 planted faults are caught: dac_polarity (the DAC's steering pairs on the opposite folding nodes,
@@ -123,8 +123,8 @@ registers' mean clock arrival, so timing repair runs once the clock tree is buil
 The detailed router left no DRC violation. The worst setup slack is that of the 10 ns bound from
 rst_n to its synchroniser, and register paths have more than 40 ns to spare. The block has 194
 cells on a die of 68.8 um by 68.8 um, and the KLayout DRC deck of ORFS finds nothing in its GDS.
-The CI run of a20e74a gave the same hold slacks (0.4903 ns slow, 0.1233 ns fast) and no routing
-violation.
+The CI runs of a20e74a and 52921eb gave the same hold slacks (0.4903 ns slow, 0.1233 ns fast) and
+no routing violation.
 
 ## Use
 
@@ -327,6 +327,18 @@ about 25 minutes to a CI of 61, so CI runs the drift row at tt without mismatch
 and `make drift`. The locked rows keep their samples in CI.
 
 ### Run times
+
+CI runs `bash .ci/run` on a clean clone with an empty HOME and no standard input, on an 8-core
+machine with nothing else running. Its aim is 30 minutes, which it does not meet. The last two:
+
+| Commit | Date | Wall time | signoff/cunis.toml rows | Faults | signoff/core.toml |
+|---|---|---|---|---|---|
+| a20e74a | 2026-12-23 | 4689 s (78 min) | 3759 s | 729 s | about 4 min |
+| 52921eb | 2026-12-23 | 3704 s (62 min) | 3164 s | 499 s | 25 s |
+
+The 25 offset runs of the locked rows are two thirds of the machine time, and at 430 to 580 s a
+run they alone need 22 to 30 minutes of the 8 cores (the subsections below give the profile).
+signoff/pending keeps ci_time open with both attempts.
 
 An earlier whole `signoff run signoff/cunis.toml -j 6`, at the default tolerances and before the model, logic and flow benches were built, took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
@@ -785,6 +797,45 @@ proportion to the 1.4 us of simulated time that it no longer needs. The power-up
 (drift_v1's calibrating run took as many points as drift_base's, with 0.4 us less to simulate).
 The other corners, the mismatch samples of sweeps/drift.toml and a whole `signoff run` were not
 run with these decks.
+
+#### The clean-clone CI of 52921eb
+
+The clean-clone `bash .ci/run` of commit 52921eb exited 0 in 3704 s (62 minutes), against 4689 s
+for a20e74a. Both configurations ended SIGNOFF PASS, and the three faults were caught as before
+(dac_polarity -17.1 mV at fs_hot, c3_three_units 0.9969 at ss_cold, sar_sign 1047 failures). The
+offset figures equal those of a20e74a to the last digit, since the offset deck did not change.
+
+Machine time by bench, the sum over each bench's runs of their wall times under CI's load, read
+from the run folders:
+
+| Bench | Runs | a20e74a | 52921eb | Change |
+|---|---|---|---|---|
+| offset | 25 | 12,363 s, 494 s a run | 14,519 s, 580 s a run | none |
+| channel | 5 | 3,980 s | 3,514 s | starts from the operating point |
+| model | 5 | 2,028 s | 1,409 s | its gain deck |
+| gain | 5 | 1,683 s | 1,196 s | xtrtol=7 |
+| drift | 1 | 1,171 s | 571 s | starts from the operating point, xtrtol=7 |
+| settle | 2 | 823 s | 655 s | KLU, xtrtol=7 |
+| trim | 25 | 6,259 s | 485 s | nodesets |
+| loop, noise, logic, flow | 12 | 328 s | 383 s | none |
+| all | | 28,635 s | 22,732 s | |
+
+The offset deck is the same in both, and yet its runs took 17% longer in the second CI. Nothing
+else ran on the machine either time, so the shared host itself varies by that much, and single
+wall times compare only to within about a sixth.
+
+- For the first 39 minutes the 25 offset runs and the 5 channel runs filled the 8 cores.
+- The gain, settle, loop, trim, noise, model, logic and flow rows and the 20 trim samples followed
+  and were done 47 minutes in.
+- The drift run, the first row of the project's own that needs a new run, started 43 minutes in,
+  once the last locked row had started, and ran alone for the last 6 of its 9.5 minutes.
+- The faults took 8.3 minutes, all of them c3_three_units, whose five gain runs went two at a
+  time in three rounds of about 170 s. dac_polarity took 50 s and sar_sign under a minute.
+
+Beyond the offset runs, the drift tail and the gain deck's three fault rounds cost about 14
+minutes between them. signoff starts the project's rows after the locked ones and gives each fault
+its share of the cores, so the tail shrinks only with the drift deck and the fault rounds only
+with the gain deck.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at

@@ -48,27 +48,27 @@ estimated wire loads. The trim rows simulate the extracted core alone. The model
 real-number model with these transistors at the same corner.
 
 <!-- BEGIN electrical -->
-Figures from the sign-off run clean-clone CI of a20e74a.
+Figures from the sign-off run clean-clone CI of 52921eb.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| DC gain, 0.7 to 1.1 V input | every corner | 1.4958 (ss_cold) | 1.4988 | 1.499 (ff_cold) |  | core extracted, other blocks schematic |
-| Corner frequency, from the step response | every corner | 199.51 (fs_hot) | 199.52 | 199.66 (ss_cold) | kHz | core extracted, other blocks schematic |
+| DC gain, 0.7 to 1.1 V input | every corner | 1.4958 (ss_cold) | 1.4989 | 1.4989 (ff_cold) |  | core extracted, other blocks schematic |
+| Corner frequency, from the step response | every corner | 199.51 (fs_hot) | 199.53 | 199.66 (ss_cold) | kHz | core extracted, other blocks schematic |
 | Offset after calibration, at the input, magnitude | every corner | 0.11291 (fs_hot) | 0.20781 | 0.37926 (ss_cold) | mV | core extracted, other blocks schematic |
 | Offset after calibration, magnitude | tt, 20 mismatch samples | 0.010438 (tt sample 2) |  | 0.61015 (tt sample 3) | mV | core extracted, other blocks schematic |
 | Offset before calibration, magnitude | every corner | 0.11156 (fs_hot) | 0.20294 | 0.36967 (ss_cold) | mV | core extracted, other blocks schematic |
 | Offset before calibration, sigma | tt, 20 mismatch samples | 3.5198 (tt, sigma of 20 samples) |  | 3.5198 (tt, sigma of 20 samples) | mV | core extracted, other blocks schematic |
-| Offset after a -40 to 85 C change with the code held | tt | 0.12786 (tt) | 0.12786 | 0.12786 (tt) | mV | core extracted, other blocks schematic |
-| Settling to 0.1% of the first phase step | ss corners | 33.99 (ss_hot) |  | 37.12 (ss_cold) | ns | core extracted, other blocks schematic |
+| Offset after a -40 to 85 C change with the code held | tt | 0.165 (tt) | 0.165 | 0.165 (tt) | mV | core extracted, other blocks schematic |
+| Settling to 0.1% of the first phase step | ss corners | 34.068 (ss_hot) |  | 37.105 (ss_cold) | ns | core extracted, other blocks schematic |
 | Phase margin, integrating phase | every corner | 74.016 (ff_cold) | 77.633 | 83.697 (ss_hot) | deg | core extracted, other blocks schematic |
 | Phase margin, holding phase | every corner | 62.033 (ff_cold) | 64 | 65.695 (ss_hot) | deg | core extracted, other blocks schematic |
 | Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.905 (ss_cold) | cycles | core extracted, other blocks schematic |
 | Trim range at the input, signed | every corner | 16.348 (ss_cold) | 16.492 | 16.612 (fs_hot) | mV | core extracted |
 | Trim step change from -40 to 85 C | every corner | 1.2539 (ff_cold) | 1.2689 | 1.5518 (fs_hot) | % | core extracted |
 | Trim step error, worst code transition | tt, 20 mismatch samples | 0.030963 (tt sample 6) |  | 0.26705 (tt sample 12) | steps | core extracted |
-| Supply current, filter mode | tt | 334.9 (tt) | 334.9 | 334.9 (tt) | uA | core extracted, other blocks schematic |
+| Supply current, filter mode | tt | 334.86 (tt) | 334.86 | 334.86 (tt) | uA | core extracted, other blocks schematic |
 | Input noise, estimate from .noise | every corner | 55.508 (ff_cold) | 58.806 | 80.501 (ss_hot) | uV | core extracted, other blocks schematic |
-| Model DC gain against the transistors' | every corner | 0.0043601 (ff_cold) | 0.0099428 | 0.21721 (ss_cold) | % | core extracted, other blocks schematic |
+| Model DC gain against the transistors' | every corner | 0.0049359 (tt) | 0.0049359 | 0.21326 (ss_cold) | % | core extracted, other blocks schematic |
 <!-- END electrical -->
 
 ## Calibration
@@ -132,7 +132,7 @@ beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, 
 | cunis_core (bias, trim reference, OTA, trim DAC) | 74,208 um2 | layout/cunis_core.py, DRC clean, LVS matched and extracted by signoff/core.toml |
 | cunis_cal | 68.8 um x 68.8 um die, 1652 um2 of cells (40% utilization) | flow/run.sh, stock OpenROAD flow for sky130hd, no routing DRC violation |
 
-Both come from the clean-clone CI of a20e74a. The SC network, clock generator and comparator are
+Both come from the clean-clone CI of 52921eb. The SC network, clock generator and comparator are
 simulated from their schematics with estimated wire loads and are not drawn yet.
 
 ![Core layout](plots/core_layout.png)

@@ -144,6 +144,11 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   alone, but in the clean-clone CI of a20e74a, with eight runs at once, it took about 490 s, and
   the whole CI took 78 minutes against 57 for the previous landing. The drift run and the 20 trim
   samples are started last and form a tail of about 20 minutes. ci_time stays in signoff/pending.
+- **The offset deck could not be made cheaper by its solver settings.** A charge tolerance of
+  1e-13 cut the time points of an offset run by 2.4 times and moved the offsets by up to 0.8 mV,
+  and 2e-14 moved them by 0.04 mV for a fifth fewer points. Device bypass saved a fifth of the
+  device evaluations and moved sample 3 by 0.037 mV. Gear integration and a looser abstol did not
+  help. The offset deck keeps its settings, and the clean-clone CI of 52921eb took 62 minutes.
 - **The datasheet's trim plot carried the calibration unit.** The 64-code sweep at the corner ran
   straight after the op with cal_en high, so every code read half a step low (-0.27 mV at the input
   at tt). The sweep now sets cal_en low first. No printed figure came from it.
