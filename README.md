@@ -491,7 +491,8 @@ The gain deck therefore cannot be compared with its references more closely than
 which is 40 uV at the output over the 0.4 V input span, or 0.027 mV at the input. It now sets
 xtrtol=7 after all, which moves dc_gain by at most 1.0e-4 against the previous deck and by at
 most 7.7e-5 against the 75-period runs, and takes 45% fewer time points. The runs are `signoff
-sim` runs of this deck (gx7_ss_cold, gx7_ff_cold) and gx_tt above.
+sim` runs of this deck (gx7_ss_cold, gx7_ff_cold) and gx_tt above, all with the core extracted and
+the other blocks from their schematics.
 
 | Corner | Previous deck | 75-period run | xtrtol=7 | Time points |
 |---|---|---|---|---|
@@ -621,9 +622,9 @@ so each ran two corners at a time. c3_three_units reran the gain deck in three r
 
 #### Where an offset run spends its time
 
-The 25 offset runs are most of a CI. We profiled copies of the offset/tt run folder of that CI,
-stopped at 3 us (1.34 us of search), with `rusage all`, one thread and signoff's .spiceinit
-(prof_v0). The circuit has 3414 equations and about 640 MOSFETs, 447 of them in the extracted
+The 25 offset runs are most of a CI. We profiled copies of the offset/tt run folder of that CI
+(extracted core, other blocks from their schematics), stopped at 3 us (1.34 us of search), with
+`rusage all`, one thread and signoff's .spiceinit (prof_v0). The circuit has 3414 equations and about 640 MOSFETs, 447 of them in the extracted
 core.
 
 - Device evaluation takes 79% of the analysis time (142 of 181 s), factorisation 8%, the
@@ -730,7 +731,7 @@ the other four corners.
 
 In both decks above, the sweep at the corner ran with cal_en still high from the op before it, so
 trim_codes.dat included the calibration unit's half step (-0.27 mV at the input at tt). The sweep
-now sets cal_en low first. At tt (trim_m) code 32 then reads 0.1862 mV, 1.667 times vos_100000_mv,
+now sets cal_en low first. At tt (trim_m, core extracted) code 32 then reads 0.1862 mV, 1.667 times vos_100000_mv,
 and the printed figures are unchanged, because none of them comes from that sweep.
 
 #### Drift and channel decks from the operating point
@@ -749,8 +750,9 @@ that only calibrates needs no settled output at release. The changes are:
   and cal_done.
 
 All runs are at tt unless named, with the extracted core and the other blocks from their
-schematics. drift_final_rev ran with `--at reverse=1`. drift_ref is the previous deck at reltol 1e-5, and drift_v1 and drift_v3 are
-variants, all three run by hand from copies of the drift_base run folder. drift_v1 and drift_v3
+schematics. drift_final_rev ran with `--at reverse=1`. drift_ref is the previous deck at reltol
+1e-5, and drift_v1 and drift_v3 are variants, all three run by hand from copies of the drift_base
+run folder. drift_v1 and drift_v3
 also wrote the calibrating run's waveform. The other runs are `signoff sim` runs. Time points are
 accepted ones. CPU is the user time of the ngspice process (/usr/bin/time for the hand runs, the
 run folder's file times for the `signoff sim` runs, whose processes were CPU bound). The machine
@@ -824,7 +826,8 @@ The offset deck is the same in both, and yet its runs took 17% longer in the sec
 else ran on the machine either time, so the shared host itself varies by that much, and single
 wall times compare only to within about a sixth.
 
-- For the first 39 minutes the 25 offset runs and the 5 channel runs filled the 8 cores.
+- For the first 32 minutes the 25 offset runs and the 5 channel runs filled the 8 cores, and the
+  last offset run ended 42 minutes in.
 - The gain, settle, loop, trim, noise, model, logic and flow rows and the 20 trim samples followed
   and were done 47 minutes in.
 - The drift run, the first row of the project's own that needs a new run, started 43 minutes in,
