@@ -315,6 +315,15 @@ module cunis_cal_tb;
   assign lead_out_rst = probe[0].out_rst;
   assign lead_comp_clk = probe[0].comp_clk;
 
+  real probe_released_at;
+  real probe_done_at;
+
+  always @(posedge probe_rst_n)
+    probe_released_at = $realtime;
+
+  always @(posedge probe_done[0])
+    probe_done_at = $realtime;
+
   // BOOKKEEPING
   int    bench_failures = 0;
   int    case_start;
@@ -419,6 +428,33 @@ module cunis_cal_tb;
     assert_probe_reset();
   endtask
 
+  // Releases the probes from a long reset, then pulses rst_n low for less than a period between
+  // two rising edges. The short reset must clear both synchroniser stages, so its release takes
+  // as many cycles to cal_done as the long one released at the same instant.
+  task automatic short_reset(input real start, input real width, input logic load, input logic [5:0] code);
+    real reference;
+    real cycles;
+    string what;
+
+    what = $sformatf("%s after a %.1f ns reset from %.1f ns past an edge", load ? "trim_load" : "search", width, start);
+    release_probe(start + width, load, code);
+    finish_probes({what, ", long reset first"}, load);
+    reference = (probe_done_at - probe_released_at) / PERIOD;
+
+    @(posedge clk);
+    #(start) probe_rst_n = 1'b0;
+    #(width) probe_rst_n = 1'b1;
+    finish_probes(what, load);
+    cycles = (probe_done_at - probe_released_at) / PERIOD;
+    if (cycles < reference - 1.0e-6 || cycles > reference + 1.0e-6) begin
+      bench_failures++;
+      $display("FAIL %t, %s: cal_done %.2f cycles after release, %.2f after the long reset", $realtime,
+               what, cycles, reference);
+    end
+    assert_probe_reset();
+    probe_trim_load = 1'b0;
+  endtask
+
   // CASES
   localparam int RELEASES = 8;
   logic [0:RELEASES-1][31:0] release_ps = {  // after a rising edge
@@ -510,6 +546,14 @@ module cunis_cal_tb;
     interrupt(STROBE, 6, 20.0);
     interrupt(COMPARE_EDGE, 6, 0.0);
     interrupt(OUT_RESET, 7, 20.0);
+    close_case();
+
+    open_case("reset shorter than a period");
+    short_reset(20.0, 50.0, 1'b0, 6'd0);
+    short_reset(55.0, 40.0, 1'b0, 6'd0);
+    short_reset(1.0, 1.0, 1'b0, 6'd0);
+    short_reset(20.0, 50.0, 1'b1, 6'd45);
+    short_reset(60.0, 30.0, 1'b1, 6'd18);
     close_case();
 
     foreach (probe_slowest[index])
