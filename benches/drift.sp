@@ -29,7 +29,7 @@ itherm 0 therm 1u
 dtherm therm 0 thermometer
 .model thermometer d(is=1e-16)
 
-.save v(clk) v(vout) v(vref) v(vdd) v(rst_n) v(cal_done) v(therm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(clk) v(vin) v(vout) v(vref) v(vdd) v(rst_n) v(cal_done) v(therm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
@@ -74,7 +74,7 @@ tran 0.5n 3.7u 0 5n
 meas tran therm_read_v find v(therm) at=1.5u
 echo "read_temp = $read_temp"
 let held_code = 0*time + $held
-wrdata drift.dat v(clk) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) held_code
+wrdata drift.dat v(clk) v(vin) v(vout) v(vref) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) held_code
 rusage time tranpoints accept rejected
 quit
 .endc

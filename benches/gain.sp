@@ -4,9 +4,11 @@ CUNIS gain: settled output at both ends of the input range, logic held in reset
 
 .param vin_low=0.7 vin_high=1.1
 .param supply_start={vdd} bias_start=10u
-.param release=1 step_time=1.02u stop_time=2.6u
+.param release=1 step_time=1.02u stop_time=2.3u
 * measure.gain skips two periods before the step and four after it, which leaves seven readings on
-* the low level and eleven on the high one. tests/test_measure.py checks these times against it.
+* the low level and eight on the high one. tests/test_measure.py checks these times against it.
+* Read in the phi1 hold, the 2.6 us runs of the clean-clone CI of 52921eb, cut at 2.3 us, gave
+* dc_gain within 4.3e-5 of their full length at every corner. Cut at 2.2 us, ff_cold moved by 1.6e-4.
 
 * INPUT STEP
 vstep vsource 0 pwl(0 {vin_low} {step_time} {vin_low} {step_time + 1n} {vin_high})

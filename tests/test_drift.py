@@ -5,7 +5,7 @@ from test_measure import PERIOD, POINTS, VDD, VREF, clock, first_order, write
 
 RELEASE = 3.0125e-6
 DONE = 3.4525e-6
-NAMES = ["clk", "vout", "vref", "rst_n", "cal_done", "held_code", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+NAMES = ["clk", "vin", "vout", "vref", "rst_n", "cal_done", "held_code", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
 def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False):
@@ -24,6 +24,7 @@ def restore_run(tmp_path, pre, post, held=22, final_code=22, done_at_start=False
     columns = {
         "time": time,
         "clk": [clock(moment) for moment in time],
+        "vin": [VREF] * len(time),
         "vout": [VREF + output(moment) for moment in time],
         "vref": [VREF] * len(time),
         "rst_n": [VDD if moment > RELEASE else 0.0 for moment in time],

@@ -59,10 +59,18 @@ def test_period_means_remove_a_whole_period_ripple():
     assert means == pytest.approx([0.25, 0.25, 0.25], abs=1e-6)
 
 
-def test_settled_means_skip_the_kick_at_the_start_of_the_phase():
+def test_hold_means_read_the_end_of_phi1_alone():
     time = [index * 1e-9 for index in range(301)]
-    values = [0.5 if 50e-9 <= moment % 100e-9 < 60e-9 else 0.2 for moment in time]
-    assert measure.settled_means(time, values, [0, 100e-9, 200e-9, 300e-9]) == pytest.approx([0.2, 0.2, 0.2])
+    # kick after each rising edge, integration in the low half, hold at 0.2 late in the high half
+    values = [0.5 if moment % 100e-9 < 10e-9 else 0.2 if moment % 100e-9 < 50e-9 else 0.9 for moment in time]
+    edges, falls = [0, 100e-9, 200e-9, 300e-9], [50e-9, 150e-9, 250e-9]
+    assert measure.hold_means(time, values, edges, falls) == pytest.approx([0.2, 0.2, 0.2])
+
+
+def test_hold_means_need_one_falling_edge_a_period():
+    time = [index * 1e-9 for index in range(301)]
+    with pytest.raises(measure.MeasureError, match="0 falling edges"):
+        measure.hold_means(time, [0.2] * len(time), [0, 100e-9, 200e-9], [50e-9])
 
 
 def test_mean_of_a_ramp_is_its_middle():
@@ -184,6 +192,55 @@ def test_gain_deck_is_long_enough_for_the_reading(tmp_path):
     assert figures["dc_gain"] == pytest.approx(1.497, abs=2e-5)
 
 
+def tailed_gain_record(gain, kick, tau=12e-9, step=1.02e-6, stop=2.6e-6, pole=15 / 17):
+    """The fixture's clock and a first-order output that holds its value through phi1 (clk high).
+
+    Each integrating phase (clk low) ends in a tail of kick times the output it moves to, decaying
+    with tau from the start of the phase.
+    """
+    time = [index * 0.5e-9 for index in range(round(stop / 0.5e-9) + 1)]
+
+    def held(period):
+        moment = (period + 0.5) * PERIOD
+        if moment < step:
+            return -0.2 * gain + (-0.3 + 0.2 * gain) * pole ** period
+        return 0.2 * gain - 0.4 * gain * pole ** (period - round(step / PERIOD) + 1)
+
+    def output(moment):
+        period, since = divmod(moment - PERIOD / 2, PERIOD)
+        if since < PERIOD / 2:
+            return held(int(period))
+        target = held(int(period) + 1)
+        return target * (1 + kick * math.exp(-(since - PERIOD / 2) / tau))
+
+    return {
+        "time": time,
+        "clk": [VDD if (moment - PERIOD / 2) % PERIOD < PERIOD / 2 else 0.0 for moment in time],
+        "vsource": [0.7 if moment < step else 1.1 for moment in time],
+        "vout": [VREF + output(moment) for moment in time],
+        "vref": [VREF] * len(time),
+    }
+
+
+def old_window_gain(data):
+    """dc_gain as read in the last quarter of phi2 before the phi1 hold was used."""
+    _, edges = measure._clock(data)
+    time, output, step = data["time"], measure._output(data), measure._step_time(data)
+    levels = []
+    for window in ([edge for edge in edges if edge < step][2:], [edge for edge in edges if edge > step][4:]):
+        means = [measure.mean_between(time, output, stop - 0.25 * (stop - start), stop - 0.02 * (stop - start))
+                 for start, stop in zip(window, window[1:])]
+        levels.append(measure.settled_value(means))
+    return (levels[1] - levels[0]) / 0.4
+
+
+def test_gain_reads_the_hold_and_not_the_tail_of_phi2(tmp_path):
+    data = measure.load(write(tmp_path / "gain.dat", tailed_gain_record(1.5, kick=-0.03)), ["clk", "vsource", "vout", "vref"])
+    assert measure.gain(data)["dc_gain"] == pytest.approx(1.5, abs=2e-5)
+    # 3% times the mean of the tail from 25 to 48 ns into phi2 reads 0.17% low
+    assert old_window_gain(data) == pytest.approx(1.5 * (1 - 1.66e-3), abs=1e-4)
+
+
 def test_gain_with_too_few_periods_on_either_level_fails(tmp_path):
     for step, stop in ((0.72e-6, 3.3e-6), (1.32e-6, 2.2e-6)):
         with pytest.raises(measure.MeasureError, match="five whole periods"):
@@ -193,14 +250,15 @@ def test_gain_with_too_few_periods_on_either_level_fails(tmp_path):
 
 # CALIBRATION AGAINST FILTER MODE
 
-OFFSET_COLUMNS = ["clk", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *measure.TRIM_BITS]
+OFFSET_COLUMNS = ["clk", "vin", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *measure.TRIM_BITS]
 
 
-def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
+def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3, vref_drop=0.0, kick=0.0):
     """A channel that searches from code 32 and then filters at the code it keeps.
 
     The search ramp changes by ramp_per_code a period per code (V). The filter reads
-    step_mv x (code - null + 1/2) + unseen_mv at the input.
+    step_mv x (code - null + 1/2) + unseen_mv at the input. The vref pin sits vref_drop below the
+    source, and the output jumps by kick (V) as each integrating phase starts, decaying with 10 ns.
     """
     release, first_trial = 3.0025e-6, 3.2025e-6
     time = sampled(120)
@@ -250,11 +308,18 @@ def calibrating_channel(null, step_mv, unseen_mv, ramp_per_code=5e-3):
             return 0.0
         return max(-0.45, min(0.45, 2e-3 + ramp(codes[index]) * (since - PERIOD)))
 
+    def transient(moment):
+        # phi2 rises 5 ns after clk falls
+        since = moment % PERIOD - PERIOD / 2 - 5e-9
+        return kick * math.exp(-since / 10e-9) if since >= 0 else 0.0
+
+    pin = VREF - vref_drop
     data = {
         "time": time,
         "clk": [clock(moment) for moment in time],
-        "vout": [VREF + output(moment) for moment in time],
-        "vref": [VREF] * len(time),
+        "vin": [VREF] * len(time),
+        "vout": [pin + GAIN * vref_drop + output(moment) + transient(moment) for moment in time],
+        "vref": [pin] * len(time),
         "rst_n": [VDD if moment > release else 0 for moment in time],
         "cal_done": [VDD if moment > done else 0 for moment in time],
         "cal_en": [VDD if release + 2 * PERIOD < moment < done + 5e-9 else 0 for moment in time],
@@ -291,6 +356,31 @@ def test_unseen_offset_is_what_calibration_did_not_expect(tmp_path):
     assert figures["offset_mv"] == pytest.approx(0.4, abs=1e-3)
     assert figures["offset_pretrim_signed_mv"] == pytest.approx(6.4, abs=1e-3)
     assert figures["cal_cycles"] == pytest.approx(63.06, abs=0.01)
+
+
+def test_offset_is_referred_to_the_pins(tmp_path):
+    # 3.2 uA through 50 Ohm: the channel sees +0.16 mV at its input, which is no offset of its own
+    data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3, vref_drop=0.16e-3)
+    figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+    assert figures["offset_signed_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["offset_pretrim_signed_mv"] == pytest.approx(6.4, abs=1e-3)
+    assert figures["unseen_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_offset_leaves_out_the_integrating_phase_transient(tmp_path):
+    # A whole-period mean reads 0.64 and 0.21 mV here.
+    for kick in (1.5e-3, -1.5e-3):
+        data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3, kick=kick)
+        figures = measure.offset(measure.load(write(tmp_path / "offset.dat", data), OFFSET_COLUMNS))
+        assert figures["offset_signed_mv"] == pytest.approx(0.4, abs=1e-3)
+        assert figures["offset_pretrim_signed_mv"] == pytest.approx(6.4, abs=1e-3)
+
+
+def test_offset_without_the_input_pin_fails(tmp_path, capsys):
+    data, _, _ = calibrating_channel(null=20.3, step_mv=0.5, unseen_mv=0.3)
+    del data["vin"]
+    assert measure.main(["offset", str(write(tmp_path / "offset.dat", data))]) == 1
+    assert "no column vin" in capsys.readouterr().err
 
 
 def test_unseen_offset_keeps_its_sign_above_the_reset_code(tmp_path):
@@ -371,12 +461,16 @@ def test_columns_are_found_by_their_net_name(tmp_path):
     assert data["phi2"] == [0, 1.8, 1.8] and data["vout"] == [0.9, 0.91, 0.92]
 
 
-def test_settle_bench_times_the_first_phase_after_the_step(tmp_path):
-    tau, step, start, fall = 3e-9, 20e-9, 110e-9, 155e-9
-    time = [index * 0.05e-9 for index in range(4001)]
+SETTLE_NAMES = ["phi1", "phi2", "vsource", "vout", "vref"]
+
+
+def settle_record(tau, fall=600e-9, span=700e-9):
+    """The first integrating phase after a step at 20 ns, from 110 ns to fall, settling with tau."""
+    step, start = 20e-9, 110e-9
+    time = [index * 0.05e-9 for index in range(round(span / 0.05e-9) + 1)]
 
     def phi1(moment):
-        return VDD if 55e-9 <= moment < 105e-9 else 0.0
+        return VDD if 55e-9 <= moment < 105e-9 or fall + 5e-9 <= moment < fall + 50e-9 else 0.0
 
     def phi2(moment):
         return VDD if start <= moment < fall else 0.0
@@ -384,11 +478,11 @@ def test_settle_bench_times_the_first_phase_after_the_step(tmp_path):
     def output(moment):
         if moment < start:
             return -0.3
-        value = -0.23 - 0.07 * math.exp(-(moment - start) / tau)
+        value = -0.23 - 0.07 * math.exp(-(min(moment, fall) - start) / tau)
         # edge coupling just before phi2 falls, which the bench must not take as unsettled
-        return value + (5e-4 if moment > fall - 0.3e-9 else 0.0)
+        return value + (5e-4 if fall - 0.3e-9 < moment < fall + 5e-9 else 0.0)
 
-    data = {
+    return {
         "time": time,
         "phi1": [phi1(moment) for moment in time],
         "phi2": [phi2(moment) for moment in time],
@@ -396,6 +490,45 @@ def test_settle_bench_times_the_first_phase_after_the_step(tmp_path):
         "vout": [VREF + output(moment) for moment in time],
         "vref": [VREF] * len(time),
     }
-    figures = measure.settle(measure.load(write(tmp_path / "settle.dat", data), ["phi1", "phi2", "vsource", "vout", "vref"]))
+
+
+def read_settle(tmp_path, data, names=SETTLE_NAMES):
+    return measure.settle(measure.load(write(tmp_path / "settle.dat", data), names))
+
+
+def test_settle_bench_times_the_first_phase_after_the_step(tmp_path):
+    tau = 3e-9
+    figures = read_settle(tmp_path, settle_record(tau))
     assert figures["settle_ns"] == pytest.approx(tau * math.log(1e3) * 1e9, abs=0.1)
-    assert figures["phase_step_mv"] == pytest.approx(70, abs=0.1)
+    assert figures["phase_step_mv"] == pytest.approx(70, abs=0.01)
+    assert figures["phase_ns"] == pytest.approx(488, abs=0.1)
+
+
+def test_settle_past_the_limit_reads_past_it(tmp_path):
+    # tau ln(1000) = 50 ns, still outside the band at 45 ns
+    tau = 50e-9 / math.log(1e3)
+    assert read_settle(tmp_path, settle_record(tau))["settle_ns"] == pytest.approx(50, abs=0.1)
+
+
+def test_a_slow_tail_fails_the_settling_row(tmp_path):
+    # With the final value taken at the end of a 45 ns phase this read 44 ns and passed.
+    assert read_settle(tmp_path, settle_record(1e-6))["settle_ns"] > 400
+
+
+def test_settle_without_a_stretched_phase_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="lasts 43.0 ns"):
+        read_settle(tmp_path, settle_record(3e-9, fall=155e-9, span=250e-9))
+
+
+def test_settle_with_the_phases_swapped_fails(tmp_path):
+    data = settle_record(3e-9)
+    data["phi1"], data["phi2"] = data["phi2"], data["phi1"]
+    with pytest.raises(measure.MeasureError, match="lasts"):
+        read_settle(tmp_path, data)
+
+
+def test_settle_without_phi2_fails(tmp_path):
+    data = settle_record(3e-9)
+    del data["phi2"]
+    with pytest.raises(measure.MeasureError, match="no column phi2"):
+        read_settle(tmp_path, data)

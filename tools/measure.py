@@ -8,8 +8,13 @@ import sys
 from pathlib import Path
 
 GAIN = 1.5          # C1/C3, for referring output offsets to the input
-READINGS = 12       # period means that make one offset reading
+READINGS = 12       # phi1 holds that make one offset reading
 SETTLE_TOLERANCE = 1e-3
+SETTLE_PHASE_MIN = 200e-9   # the settling bench stretches its first integrating phase beyond this
+SETTLED_WINDOW = 10e-9      # end of that phase, averaged for the settled value
+EDGE_GUARD = 2e-9           # before phi2 falls, where the clock edge already couples into vout
+HOLD_SHARE = 0.2    # phi1 hold window, as shares of the period before the falling clock edge
+HOLD_GUARD = 0.02
 TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 CAL_UNIT_CODES = 0.5   # the calibration unit sits on fold_n, half a step toward lower codes
 NOMINAL_STEP_MV = 0.53  # trim step at the filter input, typical
@@ -112,16 +117,19 @@ def period_means(time, values, edges):
     return [mean_between(time, values, start, stop) for start, stop in zip(edges, edges[1:])]
 
 
-def settled_means(time, values, edges, share=0.25, guard=0.02):
-    """Mean of values over the end of each integrating phase, which closes at the next rising clock edge.
+def hold_means(time, values, edges, falls, share=HOLD_SHARE, guard=HOLD_GUARD):
+    """Mean of values over the end of the phi1 hold in each clock period between successive rising edges.
 
-    The window leaves out the switching kick at the start of the phase and the charge that its
-    switches inject as they open.
+    The output is valid at the end of phi2 and through phi1, which lasts while clk is high. The window
+    closes just before clk falls and starts well after the kick of the phases changing over.
     """
     found = []
     for start, stop in zip(edges, edges[1:]):
+        inside = [fall for fall in falls if start < fall < stop]
+        if len(inside) != 1:
+            raise MeasureError(f"the clock period from {start:.4g} s has {len(inside)} falling edges")
         period = stop - start
-        found.append(mean_between(time, values, stop - share * period, stop - guard * period))
+        found.append(mean_between(time, values, inside[0] - share * period, inside[0] - guard * period))
     return found
 
 
@@ -167,9 +175,10 @@ def corner_hz(pole, rate):
     return math.acos(cosine) * rate / (2 * math.pi)
 
 
-def settle_time(time, values, start, stop, tolerance=SETTLE_TOLERANCE):
-    """Time after start at which values last leave tolerance of their whole step, the step ending at stop."""
-    initial, final = _value_at(time, values, start), _value_at(time, values, stop)
+def settle_time(time, values, start, stop, final=None, tolerance=SETTLE_TOLERANCE):
+    """Time after start at which values last leave tolerance of their whole step to final (by default the value at stop)."""
+    initial = _value_at(time, values, start)
+    final = _value_at(time, values, stop) if final is None else final
     band = tolerance * abs(final - initial)
     if band == 0:
         raise MeasureError("the phase makes no step")
@@ -199,6 +208,14 @@ def _clock(data):
     if len(edges) < 3:
         raise MeasureError("fewer than three clock edges")
     return level, edges
+
+
+def _falls(data, level):
+    return crossings(data["time"], data["clk"], level, rising=False)
+
+
+def _input(data):
+    return [source - ref for source, ref in zip(data["vin"], data["vref"])]
 
 
 def channel(data):
@@ -275,13 +292,16 @@ def null_code(trials):
 
 
 def offset_readings(data):
-    """Input-referred offset before and after calibration, each the final value of twelve period means.
+    """Input-referred offset before and after calibration, each the final value of twelve phi1 holds.
 
-    Neither reading assumes that the integrator starts empty. The tie switch leaves charge on C2 as
-    it opens, so the output starts millivolts away from its final value after calibration.
+    Both the output and the input are taken at the pins, against vref, over the same windows, so a
+    drop on the vref pin or a step of the source cancels. Neither reading assumes that the integrator
+    starts empty. The tie switch leaves charge on C2 as it opens, so the output starts millivolts away
+    from its final value after calibration.
     """
     level, edges = _clock(data)
-    time, output = data["time"], _output(data)
+    time, output, falls = data["time"], _output(data), _falls(data, level)
+    difference = [out - GAIN * source for out, source in zip(output, _input(data))]
     release = first_after(crossings(time, data["rst_n"], level), 0, "reset release")
     done = first_after(crossings(time, data["cal_done"], level), release, "cal_done")
     start = edges.index(first_after(edges, release, "clock edge"))
@@ -291,7 +311,7 @@ def offset_readings(data):
     for name, first in windows.items():
         if first < 0 or first + READINGS >= len(edges):
             raise MeasureError(f"the {name} readings need periods {first} to {first + READINGS - 1}, and the run has {len(edges) - 1}")
-        readings = period_means(time, output, edges[first:first + READINGS + 1])
+        readings = hold_means(time, difference, edges[first:first + READINGS + 1], falls)
         signed = settled_value(readings) / GAIN * 1e3
         found[f"{name}_signed_mv"], found[f"{name}_mv"] = signed, abs(signed)
     found["release_step_mv"] = mean_between(time, output, edges[finish + 1], edges[finish + 2]) * 1e3
@@ -334,14 +354,15 @@ def offset(data):
 
 
 def gain(data):
-    """DC gain from the source to the output between the two settled input levels."""
-    _, edges = _clock(data)
+    """DC gain from the source to the output between the two settled input levels, read in the phi1 hold."""
+    level, edges = _clock(data)
     time, output, step = data["time"], _output(data), _step_time(data)
+    falls = _falls(data, level)
     levels = []
     for window in ([edge for edge in edges if edge < step][2:], [edge for edge in edges if edge > step][4:]):
         if len(window) < 6:
             raise MeasureError("fewer than five whole periods on one input level")
-        final = settled_value(settled_means(time, output, window))
+        final = settled_value(hold_means(time, output, window, falls))
         source = mean_between(time, data["vsource"], window[0], window[-1])
         levels.append((source, final))
     (low_in, low_out), (high_in, high_out) = sorted(levels)
@@ -349,19 +370,28 @@ def gain(data):
 
 
 def settle(data):
-    """Settling of the first integrating phase after the input step, to a share of that phase's own step."""
+    """Settling of the first integrating phase after the input step, to a share of that phase's own step.
+
+    The bench holds this phase long enough for the output to settle inside it, and the settled value
+    is the mean of its last nanoseconds. A phase that ends near the settling limit would hide a slow
+    tail, so it fails.
+    """
     time = data["time"]
     level = max(data["phi2"]) / 2
     step = _step_time(data)
     sample = first_after(crossings(time, data["phi1"], level, rising=False), step, "sampling edge")
     start = first_after(crossings(time, data["phi2"], level), sample, "integrating phase")
     # The clock edge that ends the phase couples into the output about a nanosecond before phi2
-    # falls through 90%, so the phase is taken to end 2% of its length ahead of that crossing.
+    # falls through 90%, so the phase is taken to end EDGE_GUARD ahead of that crossing.
     fall = first_after(crossings(time, data["phi2"], 1.8 * level, rising=False), start, "end of the integrating phase")
-    stop = fall - 0.02 * (fall - start)
+    stop = fall - EDGE_GUARD
+    if stop - start < SETTLE_PHASE_MIN:
+        raise MeasureError(f"the integrating phase after the step lasts {(stop - start) * 1e9:.1f} ns, and the "
+                           f"settled value needs {SETTLE_PHASE_MIN * 1e9:.0f} ns or more")
     output = _output(data)
-    return {"settle_ns": settle_time(time, output, start, stop) * 1e9, "phase_ns": (stop - start) * 1e9,
-            "phase_step_mv": (_value_at(time, output, stop) - _value_at(time, output, start)) * 1e3}
+    final = mean_between(time, output, stop - SETTLED_WINDOW, stop)
+    return {"settle_ns": settle_time(time, output, start, stop, final) * 1e9, "phase_ns": (stop - start) * 1e9,
+            "phase_step_mv": (final - _value_at(time, output, start)) * 1e3}
 
 
 def drift(data):
@@ -391,10 +421,10 @@ def drift(data):
 
 BENCHES = {
     "channel": (channel, ["clk", "vsource", "vout", "vref"]),
-    "offset": (offset, ["clk", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *TRIM_BITS]),
+    "offset": (offset, ["clk", "vin", "vout", "vref", "rst_n", "cal_done", "cal_en", "out_rst", *TRIM_BITS]),
     "gain": (gain, ["clk", "vsource", "vout", "vref"]),
     "settle": (settle, ["phi1", "phi2", "vsource", "vout", "vref"]),
-    "drift": (drift, ["clk", "vout", "vref", "rst_n", "cal_done", "held_code",
+    "drift": (drift, ["clk", "vin", "vout", "vref", "rst_n", "cal_done", "held_code",
                       "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]),
 }
 
