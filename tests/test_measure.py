@@ -504,6 +504,25 @@ def test_settle_bench_times_the_first_phase_after_the_step(tmp_path):
     assert figures["phase_ns"] == pytest.approx(488, abs=0.1)
 
 
+def test_settle_deck_stretches_the_first_phase_after_the_step():
+    deck = (Path(__file__).parent.parent / "benches/settle.sp").read_text()
+    values = {}
+    for name in ("step_time", "stop_time", "stretch"):
+        match = re.search(rf"\b{name}=([0-9.]+)([un])\b", deck)
+        assert match, f"no {name} in benches/settle.sp"
+        values[name] = float(match.group(1)) * {"u": 1e-6, "n": 1e-9}[match.group(2)]
+    match = re.search(r"^vclock clk_drive clk_late pulse\(0 \{vdd\} 50n 1n 1n 49n 100n (\d+)\)$", deck, re.MULTILINE)
+    assert match, "no counted clock source in benches/settle.sp"
+    last_rise = 50e-9 + (int(match.group(1)) - 1) * PERIOD
+    match = re.search(r"^vclock_late clk_late 0 pulse\(0 \{vdd\} \{([0-9.]+)u \+ stretch\} 1n 1n 49n 100n\)$", deck, re.MULTILINE)
+    assert match, "no clock source after the long phase in benches/settle.sp"
+    assert float(match.group(1)) * 1e-6 == pytest.approx(last_rise + PERIOD)
+    # The step comes in the low half before the last normal pulse, whose phi1 samples it.
+    assert last_rise - PERIOD / 2 < values["step_time"] < last_rise
+    assert PERIOD / 2 + values["stretch"] - measure.EDGE_GUARD > measure.SETTLE_PHASE_MIN
+    assert values["stop_time"] > last_rise + PERIOD + values["stretch"] + 5e-9
+
+
 def test_settle_past_the_limit_reads_past_it(tmp_path):
     # tau ln(1000) = 50 ns, still outside the band at 45 ns
     tau = 50e-9 / math.log(1e3)
