@@ -213,9 +213,9 @@ or an average over whole clock periods. Its tests are in tests/.
 | Bench | Figures | Method |
 |---|---|---|
 | channel | corner_khz, cal_cycles, supply_ua | calibration from the operating point, 0.7 to 1.1 V step; first-order fit of period means after the step |
-| offset | offset_mv, offset_pretrim_mv, cal_null_code, unseen_mv | input at vref; each offset is the final value of a first-order fit to twelve period means; the search ramps give the code at which calibration sees zero, and unseen_mv is the filter-mode offset at the kept code less what that code predicts |
-| gain | dc_gain | logic held in reset, settled output at 0.7 and 1.1 V |
-| settle | settle_ns | first integrating phase after a full-scale step, to 0.1% of that phase's step |
+| offset | offset_mv, offset_pretrim_mv, cal_null_code, unseen_mv | input at vref; each offset is the final value of a first-order fit to twelve readings of vout - vref less 1.5 (vin - vref), both at the pins and averaged over the end of the phi1 hold, where vout is valid; the search ramps give the code at which calibration sees zero, and unseen_mv is the filter-mode offset at the kept code less what that code predicts |
+| gain | dc_gain | logic held in reset, settled output at 0.7 and 1.1 V, read at the end of the phi1 hold |
+| settle | settle_ns | the first integrating phase after a full-scale step is held 450 ns longer by the deck's own clock; the time from the start of phi2 at which vout last leaves 0.1% of its phase step, against the mean of the last 10 ns of the long phase |
 | loop | pm_deg, pm_phi1_deg | OTA loop with the switch network, in the integrating and the holding phase |
 | trim | range_mv, step_drift_pct, step_error_steps | signed trim range at the filter input; the 64 codes at -40 C and the end codes at 85 C in one run |
 | drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |

@@ -26,7 +26,7 @@ z = C2/(C2 + C3) = 15/17. C1, C2 and C3 are 3, 15 and 2 units of 0.333 pF (cap_m
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vin | input | 0.7 to 1.1 V from the RSSI stage (modelled as 1 kOhm with 2 pF) |
-| vref | input | 0.9 V reference |
+| vref | input | 0.9 V reference; sinks 2.6 to 3.6 uA into the trim reference (3.0 uA at tt), so a source impedance on vref adds about 2.2 mV per kOhm to the offset after calibration (offset_tt_rref1k, tt, extracted core) |
 | ibias | input | 10 uA into the IP |
 | clk | input | 10 MHz, phi1 while high and phi2 while low |
 | rst_n | input | reset, active low, asynchronous assertion; calibration starts at release |

@@ -152,3 +152,22 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **The datasheet's trim plot carried the calibration unit.** The 64-code sweep at the corner ran
   straight after the op with cal_en high, so every code read half a step low (-0.27 mV at the input
   at tt). The sweep now sets cal_en low first. No printed figure came from it.
+- **The settling row could not fail.** The settle bench took the settled value at the end of the
+  44 ns integrating phase itself, so the output could never be seen to leave its band after the
+  phase ended: an exponential with a 1 us time constant read 44.0 ns and passed. The settle deck now
+  holds clk low 450 ns longer after the step, with a clock source of its own between the two halves
+  of the fixture, and takes the settled value as the mean of the last 10 ns of the 493 ns phase. A
+  phase shorter than 200 ns fails. It reads 38.2 ns at ss_cold and 34.5 ns at ss_hot (runs
+  settle_ss_cold and settle_hot_tt, extracted core), where the old reading gave 37.1 ns at ss_cold.
+- **The gain was read in the tail of the integrating-phase kick (1.49583 at ss_cold).** The last
+  quarter of phi2 still holds part of the kick, whose size scales with the signal. dc_gain is now
+  read at the end of the phi1 hold, where vout is valid: 1.49862 at ss_cold (run gain_short,
+  extracted core), and the gain deck stops at 2.3 us.
+- **The offset reading counted the vref pin drop and the phi2 transient as offset.** The trim
+  reference draws 2.6 to 3.6 uA from vref through the bench's 50 Ohm, so the pin sat up to 0.18 mV
+  below vin, and the whole-period means took in the integrating-phase transient. At ss_cold these
+  gave -0.138 and +0.086 mV. Each reading is now vout - vref less 1.5 (vin - vref) at the pins, both
+  averaged at the end of the phi1 hold: 0.325 mV at ss_cold instead of 0.379 mV (run offset_ss_cold,
+  extracted core). With the pin drop gone, offset.unseen_mv at ff_cold reads -0.505 mV against the
+  0.45 mV line (run offset_ff_cold), where the old reading gave -0.344 mV. That row is listed in
+  signoff/pending.
