@@ -208,3 +208,74 @@ the extracted core unless a run is named, and the README gives the full table.
        The make target mismatch reran it on the drawn core at reltol 1e-4 (run
        offset_ff_hot_low, 16 samples): every sample ran to its end, sample 15 at code 33
        and -0.06 mV, worst 0.42 mV.
+
+The drawn core, the model and the logic were then read once more, with the settling bench
+rerun on the extracted core with its first integrating phase stretched, and the offset bench
+run at conditions and seeds that CI does not run. This round found that some figures could
+not fail or leaned one way, and that CI took twice its aim. Figures in the last column are
+from the extracted core, with the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The settling row could not fail: the settled value was taken at the end of the
+       44 ns phase itself, so an exponential with a 1 us time constant read 44.0 ns.
+     - serious
+     - The settle deck holds the first integrating phase after the step 450 ns longer
+       with its own clock source and reads against the mean of the end of that phase.
+     - row settling at ss_hot and ss_cold; tests/test_measure.py (tau ln(1000), a tail
+       still outside the band at 45 ns, a short phase, swapped phases, a missing
+       column); 38.2 ns at ss_cold (run settle_ss_cold)
+   * - R27
+     - The gain was read over the last quarter of phi2, which still holds part of the
+       kick at ss, -40 C (-0.12% at 1.1 V in).
+     - minor
+     - dc_gain is read at the end of the phi1 hold, where vout is valid, in the gain
+       deck and in the model bench's run of it.
+     - rows dc_gain and model_gain at every corner; tests/test_measure.py (slow tail
+       in phi2); 1.49583 read before and 1.49862 after at ss_cold (run gain_short)
+   * - R28
+     - The offset reading referred vout to the vref pin, which the trim reference's
+       3 uA pulls 0.14 mV low through the bench's 50 Ohm, and averaged whole periods
+       with the phi2 transient.
+     - serious
+     - Each reading is vout - vref less 1.5 (vin - vref), both at the pins and at the
+       end of the phi1 hold. The datasheet gives the vref current and what a source
+       impedance on vref adds (about 2.2 mV per kOhm).
+     - rows offset, offset_mismatch, offset_unseen and drift; tests/test_measure.py
+       (loaded vref pin, phi2 kick of either sign, missing vin); 0.379 mV read before
+       and 0.325 mV after at ss_cold (run offset_ss_cold). offset_unseen at ff_cold
+       then reads -0.505 mV against its 0.45 mV line and is listed in signoff/pending
+   * - R30
+     - A synchroniser whose first stage cleared only on the clock edge passed both logic
+       benches, because every reset in them lasted several edges.
+     - minor
+     - The logic bench pulses rst_n low for less than a period between two edges, after
+       a search and after a trim_load, and requires the release to take as many cycles
+       as after a long reset.
+     - row logic_bench; tests/test_logic_synchroniser.py applies
+       tests/faults/sync_one_stage.patch to a copy, which fails 13 checks in that case
+       and none in the others
+   * - R32
+     - The core's floor plan is mostly empty: 173.6 um x 427.6 um for 3,267 um2 of
+       diffusion (4.4%), with long met3 trunks on the folding nodes and sum.
+     - minor
+     - Left for later. A compact floor plan belongs with drawing the SC network beside
+       the core, which the specification does not ask for yet, and every row is met on
+       the present one.
+     - the layout plot and the core's area in the datasheet
+   * - R33
+     - The trim reference's own offset spreads the step by 16% sigma over the mismatch
+       run, and the range falls to 11.8 mV in the worst of 20 samples.
+     - serious
+     - Left for later. A larger replica pair in common centroid at the same current
+       density is the fix, after the whole specification is built, because three
+       attempts are already recorded (R21).
+     - row trim_step_error over the mismatch run; signoff/pending trim_step_spread
