@@ -70,6 +70,12 @@ in the schematic and the layout) turns trim_range to -17.1 mV at fs_hot, c3_thre
 with three units) turns dc_gain to 0.9969 at ss_cold, and sar_sign (the search keeping a bit on
 the wrong comparator sign) gives 1047 failures in the logic bench.
 
+One more planted case runs with the unit tests rather than in signoff. tests/test_logic_synchroniser.py
+applies tests/faults/sync_one_stage.patch (a reset synchroniser whose first stage samples rst_n on
+the clock edge instead of clearing as rst_n falls) to a copy and runs the logic bench on it. The
+copy fails 13 checks, all in the case of resets shorter than a period, where its release reaches
+cal_done one cycle early, and passes every other case.
+
 The trim step spreads more over the mismatch run than the plan allows, which is listed in
 signoff/pending (trim_step_spread) with its three attempts. Over the 20 samples the worst step
 error has a mean of 0.10 step and a sigma of 0.055 step, so its three-sigma value (0.27 step) is
@@ -221,7 +227,7 @@ or an average over whole clock periods. Its tests are in tests/.
 | drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |
 | noise | noise_uv | integrated output noise referred to the input, an estimate from .noise |
 | model | gain_error_pct, gain, channel_gain | command tools/model_bench.py: capacitor units read from the netlist, the OTA's transfer, gm, output current, pre-trim offset, trim step and calibration unit from benches/model_blocks.sp (a DC servo on the extracted core), the model's gain from model/gain_tb.sv, and the transistors' gain from a run of the gain deck at the same corner |
-| logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search and releases at eight points of the clock period) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
+| logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search, releases at eight points of the clock period, and resets shorter than a period, whose release must take as many cycles as after a long reset) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
 | flow | slack_ns, violations | command flow/run.sh: cunis_cal through the stock OpenROAD flow for sky130hd, timed at ss 1.60 V, -40 C and ff 1.95 V, -40 C with a 5% derate |
 
 The drift bench prints a bench diode's voltage in each transient (0.726 V at -40 C, 0.480 V at
