@@ -8,7 +8,8 @@ module cunis_filter #(
   parameter real C1 = 1.0e-12,        // input
   parameter real C2 = 5.0e-12,        // integrating
   parameter real C3 = 0.6667e-12,     // damping
-  parameter real CP = 0.059e-12,      // summing node to ground
+  parameter real CP_INTEGRATE = 0.259e-12,  // summing node to ground in phi2, top plates included
+  parameter real CP_HOLD = 0.177e-12,       // summing node to ground in phi1
   parameter real COUT = 1.79e-12,     // fixed load on vout, bench load included
 
   // OTA
@@ -17,20 +18,24 @@ module cunis_filter #(
   parameter real BOW3 = 0.0,
   parameter real GM = 1.094e-3,
   parameter real IOUT = 52.6e-6,      // output current at full slew
-  parameter real VOUT_MIN = 0.15,
-  parameter real VOUT_MAX = 1.65,
+  parameter real VOUT_MIN = 0.011,    // output limits with 50 mV of input
+  parameter real VOUT_MAX = 1.756,
 
   // OFFSET AND TRIM, REFERRED TO THE OTA INPUT
   parameter real PRETRIM = 0.0,       // at the reset code 32
   parameter real STEP = 0.319e-3,     // per code, raising the code raises vout
   parameter real CAL_UNIT = -0.159e-3, // added while cal_en is high
 
+  // SWITCH CHARGE ON THE SUMMING NODE, FILTER MODE
+  parameter real QCYCLE = -0.033e-15, // net charge a cycle (C), pin sampling included
+  parameter real QHOLD = -0.895e-15,  // left by the opening phi2 gates, taken back as phi2 closes
+
   // CALIBRATION MODE
-  parameter real RTIE = 230.0,
+  parameter real RTIE = 76.21,
   parameter real COMP_OFFSET = 0.0,   // comparator, at vout
 
   // CLOCK PHASES
-  parameter real NONOVERLAP = 2.0     // ns lost from each phase
+  parameter real NONOVERLAP = 5.25    // ns lost from each phase, read from the integrating phase
 ) (
   input  logic       clk,
   input  real        vin,
@@ -44,10 +49,10 @@ module cunis_filter #(
 );
 
   // DERIVED CONSTANTS
-  localparam real CTOTAL = C1 + C2 + C3 + CP;    // summing node while integrating
-  localparam real CHOLD = C2 + CP;               // summing node while holding
-  localparam real LOAD_INTEGRATE = COUT + (C2 + C3) * (C1 + CP) / CTOTAL;
-  localparam real LOAD_HOLD = COUT + C2 * CP / CHOLD;
+  localparam real CTOTAL = C1 + C2 + C3 + CP_INTEGRATE;  // summing node while integrating
+  localparam real CHOLD = C2 + CP_HOLD;                  // summing node while holding
+  localparam real LOAD_INTEGRATE = COUT + (C2 + C3) * (C1 + CP_INTEGRATE) / CTOTAL;
+  localparam real LOAD_HOLD = COUT + C2 * CP_HOLD / CHOLD;
   localparam real TAU_INTEGRATE = LOAD_INTEGRATE * CTOTAL / ((C2 + C3) * GM);
   localparam real TAU_HOLD = LOAD_HOLD * CHOLD / (C2 * GM);
   localparam real LOAD_CAL = COUT + C2 * (1.0 + GM * RTIE);
@@ -126,16 +131,18 @@ module cunis_filter #(
         was_cal = 1'b0;
       end
       if (clk) begin
-        // end of phi2, then C1 and C3 leave with their charge
+        // end of phi2, then C1, C3 and the top plates leave with their charge, and the opening
+        // gates leave theirs
         y = clip(settle(y, balance(C2 + C3, CTOTAL), TAU_INTEGRATE, LOAD_INTEGRATE,
                         elapsed - NONOVERLAP * 1.0e-9));
         e = (charge + (C2 + C3) * y) / CTOTAL;
-        charge = charge - C1 * e - C3 * (e - y);
+        charge = charge - (C1 + CP_INTEGRATE - CP_HOLD) * e - C3 * (e - y) + QHOLD;
       end else begin
-        // end of phi1, then C1 brings its sample of vin and C3 comes empty
+        // end of phi1, then C1 brings its sample of vin, C3 comes empty and the closing gates
+        // bring the rest of the cycle's charge
         y = clip(settle(y, balance(C2, CHOLD), TAU_HOLD, LOAD_HOLD,
                         elapsed - NONOVERLAP * 1.0e-9));
-        charge = charge - C1 * (vin - vref);
+        charge = charge - C1 * (vin - vref) + QCYCLE - QHOLD;
       end
     end
   end

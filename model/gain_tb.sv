@@ -7,16 +7,23 @@ module gain_tb;
   parameter real C1 = 1.0e-12;
   parameter real C2 = 5.0e-12;
   parameter real C3 = 0.667e-12;
-  parameter real CP = 0.3e-12;
+  parameter real CP_INTEGRATE = 0.2e-12;
+  parameter real CP_HOLD = 0.15e-12;
   parameter real COUT = 1.9e-12;
   parameter real GAIN = 3600.0;
   parameter real BOW2 = 0.0;
   parameter real BOW3 = 0.0;
   parameter real GM = 1.15e-3;
   parameter real IOUT = 80.0e-6;
+  parameter real VOUT_MIN = 0.15;
+  parameter real VOUT_MAX = 1.6;
   parameter real PRETRIM = 0.0;
   parameter real STEP = 0.32e-3;
   parameter real CAL_UNIT = -0.16e-3;
+  parameter real QCYCLE = 0.0;
+  parameter real QHOLD = 0.0;
+  parameter real RTIE = 230.0;
+  parameter real NONOVERLAP = 2.0;
   parameter real VIN_LOW = 0.7;
   parameter real VIN_HIGH = 1.1;
   parameter integer CYCLES = 400;  // 50 time constants of the filter
@@ -29,8 +36,10 @@ module gain_tb;
   logic comp_out;
 
   cunis_filter #(
-    .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT),
-    .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
+    .C1(C1), .C2(C2), .C3(C3), .CP_INTEGRATE(CP_INTEGRATE), .CP_HOLD(CP_HOLD), .COUT(COUT), .GAIN(GAIN),
+    .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT), .VOUT_MIN(VOUT_MIN), .VOUT_MAX(VOUT_MAX),
+    .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT), .QCYCLE(QCYCLE), .QHOLD(QHOLD), .RTIE(RTIE),
+    .NONOVERLAP(NONOVERLAP)
   ) filter (
     .clk(clk), .vin(vin), .vref(vref), .trim(6'd32), .cal_en(1'b0), .out_rst(1'b0),
     .comp_clk(1'b0), .vout(vout), .comp_out(comp_out)

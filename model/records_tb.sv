@@ -6,16 +6,23 @@ module records_channel #(
   parameter real C1 = 1.0e-12,
   parameter real C2 = 5.0e-12,
   parameter real C3 = 0.6667e-12,
-  parameter real CP = 0.059e-12,
+  parameter real CP_INTEGRATE = 0.2e-12,
+  parameter real CP_HOLD = 0.15e-12,
   parameter real COUT = 1.79e-12,
   parameter real GAIN = 3750.0,
   parameter real BOW2 = 0.0,
   parameter real BOW3 = 0.0,
   parameter real GM = 1.094e-3,
   parameter real IOUT = 52.6e-6,
+  parameter real VOUT_MIN = 0.15,
+  parameter real VOUT_MAX = 1.6,
   parameter real PRETRIM = 0.0,
   parameter real STEP = 0.319e-3,
-  parameter real CAL_UNIT = -0.159e-3
+  parameter real CAL_UNIT = -0.159e-3,
+  parameter real QCYCLE = 0.0,
+  parameter real QHOLD = 0.0,
+  parameter real RTIE = 230.0,
+  parameter real NONOVERLAP = 2.0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -29,8 +36,10 @@ module records_channel #(
   logic cal_en, out_rst, comp_clk, comp_out;
 
   cunis_filter #(
-    .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM),
-    .IOUT(IOUT), .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
+    .C1(C1), .C2(C2), .C3(C3), .CP_INTEGRATE(CP_INTEGRATE), .CP_HOLD(CP_HOLD), .COUT(COUT),
+    .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT), .VOUT_MIN(VOUT_MIN),
+    .VOUT_MAX(VOUT_MAX), .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT), .QCYCLE(QCYCLE),
+    .QHOLD(QHOLD), .RTIE(RTIE), .NONOVERLAP(NONOVERLAP)
   ) filter (
     .clk(clk), .vin(vin), .vref(vref), .trim(trim), .cal_en(cal_en), .out_rst(out_rst),
     .comp_clk(comp_clk), .vout(vout), .comp_out(comp_out)
@@ -50,16 +59,23 @@ module records_tb;
   parameter real C1 = 1.0e-12;
   parameter real C2 = 5.0e-12;
   parameter real C3 = 0.6667e-12;
-  parameter real CP = 0.059e-12;
+  parameter real CP_INTEGRATE = 0.2e-12;
+  parameter real CP_HOLD = 0.15e-12;
   parameter real COUT = 1.79e-12;
   parameter real GAIN = 3750.0;
   parameter real BOW2 = 0.0;
   parameter real BOW3 = 0.0;
   parameter real GM = 1.094e-3;
   parameter real IOUT = 52.6e-6;
+  parameter real VOUT_MIN = 0.15;
+  parameter real VOUT_MAX = 1.6;
   parameter real PRETRIM = 0.0;
   parameter real STEP = 0.319e-3;
   parameter real CAL_UNIT = -0.159e-3;
+  parameter real QCYCLE = 0.0;
+  parameter real QHOLD = 0.0;
+  parameter real RTIE = 230.0;
+  parameter real NONOVERLAP = 2.0;
 
   // RECORDS
   parameter integer RECORD = 0;           // 0 calibrate, 1 step, 2 linearity
@@ -114,8 +130,10 @@ module records_tb;
       real        vout;
 
       records_channel #(
-        .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM),
-        .IOUT(IOUT), .PRETRIM(OFFSET), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
+        .C1(C1), .C2(C2), .C3(C3), .CP_INTEGRATE(CP_INTEGRATE), .CP_HOLD(CP_HOLD), .COUT(COUT),
+        .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT), .VOUT_MIN(VOUT_MIN),
+        .VOUT_MAX(VOUT_MAX), .PRETRIM(OFFSET), .STEP(STEP), .CAL_UNIT(CAL_UNIT), .QCYCLE(QCYCLE),
+        .QHOLD(QHOLD), .RTIE(RTIE), .NONOVERLAP(NONOVERLAP)
       ) channel (
         .clk(clk), .rst_n(rst_n), .vin(VREF), .trim(trim), .cal_done(cal_done), .vout(vout)
       );
@@ -156,8 +174,10 @@ module records_tb;
     int         lines = 0;
 
     records_channel #(
-      .C1(C1), .C2(C2), .C3(C3), .CP(CP), .COUT(COUT), .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM),
-      .IOUT(IOUT), .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT)
+      .C1(C1), .C2(C2), .C3(C3), .CP_INTEGRATE(CP_INTEGRATE), .CP_HOLD(CP_HOLD), .COUT(COUT),
+      .GAIN(GAIN), .BOW2(BOW2), .BOW3(BOW3), .GM(GM), .IOUT(IOUT), .VOUT_MIN(VOUT_MIN),
+      .VOUT_MAX(VOUT_MAX), .PRETRIM(PRETRIM), .STEP(STEP), .CAL_UNIT(CAL_UNIT), .QCYCLE(QCYCLE),
+      .QHOLD(QHOLD), .RTIE(RTIE), .NONOVERLAP(NONOVERLAP)
     ) channel (
       .clk(clk), .rst_n(rst_n), .vin(vin), .trim(trim), .cal_done(cal_done), .vout(vout)
     );

@@ -31,6 +31,12 @@ def test_parameters_read():
     ("GM 0.001094225", "GM -0.001094225"),
     ("STEP 0.000319392063", "STEP -0.000319392063"),
     ("C1 1.000008e-12\n", "C1 1.000008e-12\nC1 1e-12\n"),
+    ("CP_HOLD 1.773e-13\n", ""),
+    ("CP_HOLD 1.773e-13", "CP_HOLD -1.773e-13"),
+    ("VOUT_MAX 1.75552", "VOUT_MAX 0.0011"),
+    ("RTIE 76.2071", "RTIE 0"),
+    ("NONOVERLAP 5.2524", "NONOVERLAP -5.2524"),
+    ("QCYCLE -3.33864e-17\n", ""),
 ])
 def test_missing_or_garbled_parameters_fail(tmp_path, change):
     text = PARAMETERS.read_text()

@@ -1,5 +1,5 @@
-"""Model bench: block parameters from ngspice at the corner, the model's gain from Icarus, and the
-transistors' gain from the channel, compared."""
+"""Model bench: block parameters from ngspice at the corner, the model's gain and filter-mode offset
+from Icarus, and the transistors' gain and offset from the channel, compared."""
 
 import argparse
 import math
@@ -21,10 +21,16 @@ BENCH_LOAD = 1e-12  # cload in the channel fixture
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 VREF = 0.9  # model_blocks.sp
+HALF_PERIOD_NS = 50.0  # 10 MHz clock of the fixture and the model
+CHANNEL_GAIN = 1.5  # C1/C3, for referring the output to the input
 TRANSFER_POINTS = 4
 BLOCK_FIGURES = ("offset_code32", "offset_code0",
                  "offset_code63", "offset_cal", "current_plus", "current_minus", "current_slew_plus",
-                 "current_slew_minus", "sum_cap", "unit_cap")
+                 "current_slew_minus", "vref_current", "sum_cap_hold", "sum_cap_integrate", "unit_cap",
+                 "swing_low", "swing_high")
+CLOCK_FIGURES = ("integrate_window_ns", "q_cycle_fc", "q_hold_fc", "pin_window_mv", "tie_ohm")
+OFFSET_SKIP = 4  # periods of the filter-mode run left out at its start
+OFFSET_READINGS = 12
 
 
 class BenchError(Exception):
@@ -98,7 +104,32 @@ def network_capacitors(netlist):
     return {"units": units, "unit_size": sizes.pop(), "fixed_out": fixed_out, "fixed_sum": fixed_sum}
 
 
+def analog_sum_load(netlist):
+    """Fixed capacitance from sum to vss in cunis_analog, which the block bench leaves out."""
+    total = 0.0
+    for line in subckt_lines(netlist, "cunis_analog"):
+        words = line.split()
+        if words[0][0] in "cC" and {node.lower() for node in words[1:3]} == {"sum", "vss"}:
+            if len(words) < 4:
+                raise BenchError(f"capacitor without a value: {line}")
+            total += spice_value(words[3])
+    return total
+
+
 # BLOCK SIMULATIONS
+
+def core_node_names(deck, netlist):
+    """The deck with the core's inner nodes named as the netlist names them.
+
+    The extracted core is flat and names a node of its subcircuit xota as xota_mirror, where the
+    schematic has xota.mirror.
+    """
+    lines = subckt_lines(netlist, "cunis_core")
+    hierarchical = any(line.split()[0][0] in "xX" and line.split()[-1].lower().startswith("cunis_") for line in lines)
+    if hierarchical:
+        return deck
+    return re.sub(r"v\((x\w+)\.(x\w+)\.(\w+)\)", r"v(\1.\2_\3)", deck)
+
 
 def inline(path, root=ROOT, seen=()):
     """A deck with its .include files written in, $ROOT replaced, and no title line."""
@@ -170,25 +201,69 @@ def ota_transfer(points, offset):
     return {"GAIN": -1.0 / linear, "BOW2": -square, "BOW3": -cube}
 
 
-def model_parameters(blocks, transfer, capacitors):
-    """Model parameters from the block bench, in SI units."""
+def model_parameters(blocks, transfer, capacitors, clock, analog_sum):
+    """Model parameters from the block and clock benches, in SI units."""
     unit = blocks["unit_cap"]
+    c1, c2, c3 = (capacitors["units"][name] * unit for name in ("c1", "c2", "c3"))
     gm = abs(blocks["current_plus"] - blocks["current_minus"]) / 2e-3
     if gm <= 0:
         raise BenchError("no transconductance")
+
+    # The network is in the block bench, so its own wire load on sum is in the measured figures.
+    cp_integrate = blocks["sum_cap_integrate"] - (c1 + c2 + c3) + analog_sum
+    cp_hold = blocks["sum_cap_hold"] - c2 + analog_sum
+    if cp_integrate <= 0 or cp_hold <= 0:
+        raise BenchError(f"summing node below its capacitors: {cp_integrate:.4g} F integrating, {cp_hold:.4g} F holding")
+
+    if not blocks["swing_low"] < VREF < blocks["swing_high"]:
+        raise BenchError(f"output swing {blocks['swing_low']:.4g} to {blocks['swing_high']:.4g} V leaves out the reference")
+    nonoverlap = HALF_PERIOD_NS - clock["integrate_window_ns"]
+    if not 0 < nonoverlap < HALF_PERIOD_NS:
+        raise BenchError(f"integrating window of {clock['integrate_window_ns']:.4g} ns in a {HALF_PERIOD_NS:g} ns half period")
+    if not clock["tie_ohm"] > 0:
+        raise BenchError(f"tie resistance of {clock['tie_ohm']:.4g} Ohm")
     return {
-        "C1": capacitors["units"]["c1"] * unit,
-        "C2": capacitors["units"]["c2"] * unit,
-        "C3": capacitors["units"]["c3"] * unit,
-        "CP": blocks["sum_cap"] + capacitors["fixed_sum"],
+        "C1": c1,
+        "C2": c2,
+        "C3": c3,
+        "CP_INTEGRATE": cp_integrate,
+        "CP_HOLD": cp_hold,
         "COUT": BENCH_LOAD + capacitors["units"]["load"] * unit + capacitors["fixed_out"],
         **ota_transfer(transfer, blocks["offset_code32"]),
         "GM": gm,
         "IOUT": min(abs(blocks["current_slew_plus"]), abs(blocks["current_slew_minus"])),
+        "VOUT_MIN": blocks["swing_low"],
+        "VOUT_MAX": blocks["swing_high"],
         "PRETRIM": blocks["offset_code32"],
         "STEP": (blocks["offset_code63"] - blocks["offset_code0"]) / 63.0,
         "CAL_UNIT": blocks["offset_cal"] - blocks["offset_code32"],
+        "QCYCLE": clock["q_cycle_fc"] * 1e-15,
+        "QHOLD": clock["q_hold_fc"] * 1e-15,
+        "RTIE": clock["tie_ohm"],
+        "NONOVERLAP": nonoverlap,
     }
+
+
+# FILTER-MODE OFFSET AT THE PINS
+
+def pin_offset(data, skip=OFFSET_SKIP, readings=OFFSET_READINGS):
+    """Offset at the input pins, (vout - vref) / 1.5 - (vin - vref), in mV.
+
+    Each reading averages the three pins over one phi1 half (clock high), where vout is valid, and
+    the offset is the settled value of the last readings.
+    """
+    time = data["time"]
+    level = max(data["clk"]) / 2
+    rises = measure.crossings(time, data["clk"], level)
+    falls = measure.crossings(time, data["clk"], level, rising=False)
+    windows = [(rise, min(fall for fall in falls if fall > rise)) for rise in rises if falls and rise < falls[-1]]
+    if len(windows) < skip + readings:
+        raise BenchError(f"{len(windows)} phi1 halves in the filter-mode run, and the reading needs {skip + readings}")
+    found = []
+    for start, stop in windows[-readings:]:
+        vout, vin, vref = (measure.mean_between(time, data[name], start, stop) for name in ("vout", "vin", "vref"))
+        found.append((vout - vref) / CHANNEL_GAIN - (vin - vref))
+    return measure.settled_value(found) * 1e3
 
 
 # MODEL
@@ -212,18 +287,44 @@ def model_gain(text):
     return read_echoes(text, [r"model\.gain"])[r"model\.gain"]
 
 
+def model_offset(text, pin_window_mv):
+    """The model's offset at the input pins in mV, read as pin_offset reads the channel.
+
+    The model's vin sits at vref, and what C1 samples of the pins is in QCYCLE. The pins' own mean
+    through phi1 (pin_window_mv, from the clock bench) differs from that sample by the network's
+    kick on vin, and the reading subtracts it as it does on the channel.
+    """
+    values = read_echoes(text, [r"model\.vout_phi1", r"model\.vref"])
+    return (values[r"model\.vout_phi1"] - values[r"model\.vref"]) / CHANNEL_GAIN * 1e3 - pin_window_mv
+
+
 def gain_error_pct(model, transistors):
     if transistors == 0 or not math.isfinite(model) or not math.isfinite(transistors):
         raise BenchError("no gain to compare")
     return abs(model - transistors) / abs(transistors) * 100.0
 
 
+def offset_error_mv(model, transistors):
+    """Model less transistors, signed."""
+    if not math.isfinite(model) or not math.isfinite(transistors):
+        raise BenchError("no offset to compare")
+    return model - transistors
+
+
 # MAIN
+
+def channel_deck(folder, header, netlist, deck, title):
+    """A fixture deck written in, with the buffer that the fixture's logic pins need."""
+    text = f"{title}\n" + inline(ROOT / deck).split("\n", 1)[1]
+    path = folder / (Path(deck).stem + "_channel.sp")
+    write_deck(path, text, header, netlist, f".include {folder / 'buffer.spice'}\n")
+    run_ngspice(path, folder)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--skip-channel", action="store_true",
-                        help="model only, for long records that need no transistor gain")
+                        help="model only, for long records that need no transistor gain or offset")
     arguments = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in
@@ -234,28 +335,40 @@ def main(argv=None):
     folder = Path(folder)
     try:
         capacitors = network_capacitors(Path(netlist).read_text())
+        analog_sum = analog_sum_load((ROOT / "spice/cunis_analog.spice").read_text())
         width, length = capacitors["unit_size"]
-        write_deck(folder / "blocks.sp", (ROOT / "benches/model_blocks.sp").read_text(), header, netlist,
-                   f".param unit_w={width:g} unit_l={length:g}\n")
+        blocks_deck = core_node_names((ROOT / "benches/model_blocks.sp").read_text(), Path(netlist).read_text())
+        write_deck(folder / "blocks.sp", blocks_deck, header, netlist, f".param unit_w={width:g} unit_l={length:g}\n")
         output = run_ngspice(folder / "blocks.sp", folder)
-        parameters = model_parameters(read_echoes(output, BLOCK_FIGURES), read_transfer(output), capacitors)
+        blocks, transfer = read_echoes(output, BLOCK_FIGURES), read_transfer(output)
+        (folder / "buffer.spice").write_text(kit_subckt(BUFFER))
+        if not 0 <= blocks["vref_current"] < 1e-3:
+            raise BenchError(f"the core draws {blocks['vref_current']:.4g} A from vref")
+        write_deck(folder / "clock.sp", (ROOT / "benches/model_clock.sp").read_text(), header, netlist,
+                   f".param vref_load={blocks['vref_current']:.6g}\n.include {folder / 'buffer.spice'}\n")
+        clock = read_echoes(run_ngspice(folder / "clock.sp", folder), CLOCK_FIGURES)
+        parameters = model_parameters(blocks, transfer, capacitors, clock, analog_sum)
         model = model_gain(run_model(parameters, folder))
+        offset = model_offset(run_model(parameters, folder, "offset_tb",
+                                        ("model/offset_tb.sv", "model/cunis_filter.sv")), clock["pin_window_mv"])
 
         figures = {}
         if not arguments.skip_channel:
-            (folder / "buffer.spice").write_text(kit_subckt(BUFFER))
-            channel_deck = "gain run by the model bench\n" + inline(ROOT / "benches/gain.sp").split("\n", 1)[1]
-            write_deck(folder / "channel.sp", channel_deck, header, netlist, f".include {folder / 'buffer.spice'}\n")
-            run_ngspice(folder / "channel.sp", folder)
+            channel_deck(folder, header, netlist, "benches/gain.sp", "gain run by the model bench")
             transistors = measure.gain(measure.load(folder / "gain.dat", measure.BENCHES["gain"][1]))["dc_gain"]
             figures["gain_error_pct"] = gain_error_pct(model, transistors)
             figures["channel_gain"] = transistors
+            channel_deck(folder, header, netlist, "benches/model_offset.sp", "filter-mode offset run by the model bench")
+            transistors = pin_offset(measure.load(folder / "filter_offset.dat", ["clk", "vin", "vout", "vref"]))
+            figures["offset_error_mv"] = offset_error_mv(offset, transistors)
+            figures["channel_offset_mv"] = transistors
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
         return 1
 
     figures.update({
         "gain": model,
+        "offset_mv": offset,
         "ratio": parameters["C1"] / parameters["C3"],
         "ota_gain": parameters["GAIN"],
         "ota_gm_ms": parameters["GM"] * 1e3,
@@ -263,9 +376,23 @@ def main(argv=None):
         "pretrim_mv": parameters["PRETRIM"] * 1e3,
         "step_mv": parameters["STEP"] * 1e3,
         "cal_unit_steps": parameters["CAL_UNIT"] / parameters["STEP"],
+        "cp_integrate_pf": parameters["CP_INTEGRATE"] * 1e12,
+        "cp_hold_pf": parameters["CP_HOLD"] * 1e12,
+        "vout_min_v": parameters["VOUT_MIN"],
+        "vout_max_v": parameters["VOUT_MAX"],
+        "tie_ohm": parameters["RTIE"],
+        "nonoverlap_ns": parameters["NONOVERLAP"],
+        "q_cycle_fc": parameters["QCYCLE"] * 1e15,
+        "q_hold_fc": parameters["QHOLD"] * 1e15,
+        "pin_window_mv": clock["pin_window_mv"],
+        "vref_current_ua": blocks["vref_current"] * 1e6,
     })
-    print("# gain is the model's; channel_gain is the transistors' (extracted core, schematic network)")
-    print("# the ota and trim figures are the extracted core's, referred to the OTA input")
+    print("# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors'"
+          " (extracted core, schematic network, clock generator and comparator)")
+    print("# the ota, trim, summing-node and swing figures are simulated on the extracted core with the schematic"
+          " network, referred to the OTA input")
+    print("# the clock, charge, pin and tie figures are simulated on the schematic clock generator and network,"
+          " with the core's vref current")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (folder / "parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))

@@ -12,8 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("model/records_tb.sv", "model/cunis_filter.sv", "rtl/cunis_cal.sv")
-NAMES = ("C1", "C2", "C3", "CP", "COUT", "GAIN", "BOW2", "BOW3", "GM", "IOUT", "PRETRIM", "STEP", "CAL_UNIT")
-POSITIVE = ("C1", "C2", "C3", "COUT", "GAIN", "GM", "IOUT", "STEP")
+NAMES = ("C1", "C2", "C3", "CP_INTEGRATE", "CP_HOLD", "COUT", "GAIN", "BOW2", "BOW3", "GM", "IOUT", "VOUT_MIN",
+         "VOUT_MAX", "PRETRIM", "STEP", "CAL_UNIT", "QCYCLE", "QHOLD", "RTIE", "NONOVERLAP")
+POSITIVE = ("C1", "C2", "C3", "CP_INTEGRATE", "CP_HOLD", "COUT", "GAIN", "GM", "IOUT", "VOUT_MIN", "STEP", "RTIE",
+            "NONOVERLAP")
 RECORDS = {"calibrate": 0, "step": 1, "linearity": 2}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
@@ -52,8 +54,12 @@ def read_parameters(path):
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")
     wrong = [name for name in POSITIVE if not 0 < values[name] < math.inf]
-    if wrong or not 0 <= values["CP"] < math.inf:
-        raise RecordError(f"{path}: {', '.join(wrong or ['CP'])} out of range")
+    if not values["VOUT_MIN"] < values["VOUT_MAX"] < math.inf:
+        wrong.append("VOUT_MAX")
+    if not math.isfinite(values["QCYCLE"]) or not math.isfinite(values["QHOLD"]):
+        wrong.append("QCYCLE or QHOLD")
+    if wrong:
+        raise RecordError(f"{path}: {', '.join(wrong)} out of range")
     return {name: values[name] for name in NAMES}
 
 
