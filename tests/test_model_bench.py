@@ -340,5 +340,6 @@ def test_inner_nodes_follow_a_flat_core():
     assert model_bench.core_node_names(deck, flat) == ".nodeset v(xhold.xota_mirror)=0.72 v(xhold.fold_p)=1.59\n"
     hierarchical = CORE.format(body="Xota vdd vss vref sum out fold_p fold_n ibias vbp vcp vcn cunis_ota")
     assert model_bench.core_node_names(deck, hierarchical) == deck
+    assert model_bench.core_is_flat(flat) and not model_bench.core_is_flat(hierarchical)
     with pytest.raises(BenchError):
         model_bench.core_node_names(deck, flat.replace(".ends\n", ""))

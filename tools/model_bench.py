@@ -118,15 +118,19 @@ def analog_sum_load(netlist):
 
 # BLOCK SIMULATIONS
 
+def core_is_flat(netlist):
+    """True for an extracted core, which instantiates none of the project's subcircuits."""
+    return not any(line.split()[0][0] in "xX" and line.split()[-1].lower().startswith("cunis_")
+                   for line in subckt_lines(netlist, "cunis_core"))
+
+
 def core_node_names(deck, netlist):
     """The deck with the core's inner nodes named as the netlist names them.
 
     The extracted core is flat and names a node of its subcircuit xota as xota_mirror, where the
     schematic has xota.mirror.
     """
-    lines = subckt_lines(netlist, "cunis_core")
-    hierarchical = any(line.split()[0][0] in "xX" and line.split()[-1].lower().startswith("cunis_") for line in lines)
-    if hierarchical:
+    if not core_is_flat(netlist):
         return deck
     return re.sub(r"v\((x\w+)\.(x\w+)\.(\w+)\)", r"v(\1.\2_\3)", deck)
 
@@ -387,12 +391,13 @@ def main(argv=None):
         "pin_window_mv": clock["pin_window_mv"],
         "vref_current_ua": blocks["vref_current"] * 1e6,
     })
-    print("# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors'"
-          " (extracted core, schematic network, clock generator and comparator)")
-    print("# the ota, trim, summing-node and swing figures are simulated on the extracted core with the schematic"
-          " network, referred to the OTA input")
-    print("# the clock, charge, pin and tie figures are simulated on the schematic clock generator and network,"
-          " with the core's vref current")
+    core = "extracted" if core_is_flat(Path(netlist).read_text()) else "schematic"
+    print(f"# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors' ({core} core,"
+          " schematic network, clock generator and comparator)")
+    print(f"# the ota and trim figures are simulated on the {core} core and referred to the OTA input; the summing-node"
+          f" and swing figures on the {core} core with the schematic network")
+    print("# the clock, charge, pin and tie figures are simulated on the schematic clock generator and network, with"
+          f" the {core} core's vref current")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (folder / "parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
