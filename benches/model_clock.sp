@@ -48,7 +48,7 @@ cw_sum sum 0 4f
 cw_vout out 0 15f
 cw_cal_en cal_en 0 12f
 
-.save v(vdd) v(clk) v(phi1) v(phi2) v(phi2d) v(sum) v(sum_drive) v(vref) v(vin)
+.save v(vdd) v(clk) v(phi1) v(phi2) v(phi2d) v(sum) v(sum_drive) v(out) v(out_drive) v(vref) v(vin)
 
 * The charge left on sum is a small difference of large switch charges, so the tolerances are those
 * of the clock generator bench, which bring its numerical noise under 0.03 fC.
@@ -91,6 +91,14 @@ let pins = v(vin) - v(vref)
 meas tran pin_mean avg pins from=$&t_clk_rise to=$&t_clk_fall
 let pin_window_mv = pin_mean*1e3
 echo "pin_window_mv = $&pin_window_mv"
+
+* OUTPUT KICK
+* Charge that the network puts on out through the clock-high half, most of it from the opening
+* phi2d gates. The OTA takes it back within a few ns, but the kick is part of the output's mean.
+let out_tie = (v(out) - v(out_drive))/100
+meas tran q_out integ out_tie from=$&t_clk_rise to=$&t_clk_fall
+let q_out_fc = q_out*1e15
+echo "q_out_fc = $&q_out_fc"
 
 * TIE
 * Calibration mode with sum 1 mV off the reference either way. The tie's resistance is read

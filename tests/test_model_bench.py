@@ -33,7 +33,8 @@ def _sum_caps(units, blocks):
 
 
 BLOCKS = _sum_caps({"c1": 3, "c2": 4, "c3": 2}, BLOCKS)
-CLOCK = {"integrate_window_ns": 47.5, "q_cycle_fc": -0.3, "q_hold_fc": 0.8, "pin_window_mv": -0.01, "tie_ohm": 230.0}
+CLOCK = {"integrate_window_ns": 47.5, "q_cycle_fc": -0.3, "q_hold_fc": 0.8, "pin_window_mv": -0.01, "q_out_fc": 8.0,
+         "tie_ohm": 230.0}
 
 
 def _parameters(blocks=None, clock=None):
@@ -248,14 +249,28 @@ def test_offset_row_fails_past_a_tenth_of_a_millivolt():
 
 def test_model_offset_subtracts_the_pins():
     text = "model.vout_phi2 = 0.9001\nmodel.vout_phi1 = 0.9003\nmodel.vref = 0.9\n"
-    assert model_bench.model_offset(text, 0.0) == pytest.approx(0.2)
-    assert model_bench.model_offset(text, 0.05) == pytest.approx(0.15)
-    assert model_bench.model_offset(text, -0.05) == pytest.approx(0.25)
+    assert model_bench.model_offset(text, 0.0, 0.0) == pytest.approx(0.2)
+    assert model_bench.model_offset(text, 0.05, 0.0) == pytest.approx(0.15)
+    assert model_bench.model_offset(text, -0.05, 0.0) == pytest.approx(0.25)
+
+
+def test_model_offset_adds_the_kick_at_the_output():
+    text = "model.vout_phi2 = 0.9001\nmodel.vout_phi1 = 0.9003\nmodel.vref = 0.9\n"
+    assert model_bench.model_offset(text, 0.0, 0.6) == pytest.approx(0.6)
+    assert model_bench.model_offset(text, 0.0, -0.6) == pytest.approx(-0.2)
+
+
+def test_output_kick_known_answer():
+    # 30 fC taken back at 1 mS times 5 / 5.2 leaves 31.2 mV ns, 0.624 mV over 50 ns
+    parameters = {"C2": 5e-12, "CP_HOLD": 0.2e-12, "GM": 1e-3}
+    assert model_bench.output_kick_mv(parameters, 30.0) == pytest.approx(0.624)
+    assert model_bench.output_kick_mv(parameters, -30.0) == pytest.approx(-0.624)
+    assert model_bench.output_kick_mv(dict(parameters, GM=2e-3), 30.0) == pytest.approx(0.312)
 
 
 def test_model_offset_output_missing_fails():
     with pytest.raises(BenchError):
-        model_bench.model_offset("model.vout_phi2 = 0.9003\nmodel.vref = 0.9\n", 0.0)
+        model_bench.model_offset("model.vout_phi2 = 0.9003\nmodel.vref = 0.9\n", 0.0, 0.0)
 
 
 # MODEL
@@ -268,7 +283,7 @@ def _model(tmp_path, **changes):
 def _model_offset(tmp_path, **changes):
     parameters = dict(_parameters(), GAIN=1e9, BOW2=0.0, BOW3=0.0, **changes)
     text = model_bench.run_model(parameters, tmp_path, "offset_tb", ("model/offset_tb.sv", "model/cunis_filter.sv"))
-    return model_bench.model_offset(text, 0.0)
+    return model_bench.model_offset(text, 0.0, 0.0)
 
 
 def test_model_offset_of_the_switch_charge(tmp_path):

@@ -28,7 +28,7 @@ BLOCK_FIGURES = ("offset_code32", "offset_code0",
                  "offset_code63", "offset_cal", "current_plus", "current_minus", "current_slew_plus",
                  "current_slew_minus", "vref_current", "sum_cap_hold", "sum_cap_integrate", "unit_cap",
                  "swing_low", "swing_high")
-CLOCK_FIGURES = ("integrate_window_ns", "q_cycle_fc", "q_hold_fc", "pin_window_mv", "tie_ohm")
+CLOCK_FIGURES = ("integrate_window_ns", "q_cycle_fc", "q_hold_fc", "pin_window_mv", "q_out_fc", "tie_ohm")
 OFFSET_SKIP = 4  # periods of the filter-mode run left out at its start
 OFFSET_READINGS = 12
 
@@ -291,15 +291,27 @@ def model_gain(text):
     return read_echoes(text, [r"model\.gain"])[r"model\.gain"]
 
 
-def model_offset(text, pin_window_mv):
+def output_kick_mv(parameters, q_out_fc):
+    """Mean of the output's kick over a phi1 half, in mV at the output.
+
+    The OTA takes a charge on out back at the rate gm times the feedback factor C2 / (C2 + CP_HOLD)
+    whatever the load, so the kick's area is that charge over gm times the factor.
+    """
+    feedback = parameters["C2"] / (parameters["C2"] + parameters["CP_HOLD"])
+    return q_out_fc * 1e-15 / (parameters["GM"] * feedback) / (HALF_PERIOD_NS * 1e-9) * 1e3
+
+
+def model_offset(text, pin_window_mv, kick_mv):
     """The model's offset at the input pins in mV, read as pin_offset reads the channel.
 
-    The model's vin sits at vref, and what C1 samples of the pins is in QCYCLE. The pins' own mean
-    through phi1 (pin_window_mv, from the clock bench) differs from that sample by the network's
-    kick on vin, and the reading subtracts it as it does on the channel.
+    The model's output is the settled one of each phase, so the output's kick through phi1
+    (kick_mv) is added to it. The model's vin sits at vref, and what C1 samples of the pins is in
+    QCYCLE. The pins' own mean through phi1 (pin_window_mv, from the clock bench) differs from that
+    sample by the network's kick on vin, and the reading subtracts it as it does on the channel.
     """
     values = read_echoes(text, [r"model\.vout_phi1", r"model\.vref"])
-    return (values[r"model\.vout_phi1"] - values[r"model\.vref"]) / CHANNEL_GAIN * 1e3 - pin_window_mv
+    output_mv = (values[r"model\.vout_phi1"] - values[r"model\.vref"]) * 1e3 + kick_mv
+    return output_mv / CHANNEL_GAIN - pin_window_mv
 
 
 def gain_error_pct(model, transistors):
@@ -353,8 +365,9 @@ def main(argv=None):
         clock = read_echoes(run_ngspice(folder / "clock.sp", folder), CLOCK_FIGURES)
         parameters = model_parameters(blocks, transfer, capacitors, clock, analog_sum)
         model = model_gain(run_model(parameters, folder))
-        offset = model_offset(run_model(parameters, folder, "offset_tb",
-                                        ("model/offset_tb.sv", "model/cunis_filter.sv")), clock["pin_window_mv"])
+        kick = output_kick_mv(parameters, clock["q_out_fc"])
+        offset = model_offset(run_model(parameters, folder, "offset_tb", ("model/offset_tb.sv", "model/cunis_filter.sv")),
+                              clock["pin_window_mv"], kick)
 
         figures = {}
         if not arguments.skip_channel:
@@ -389,6 +402,8 @@ def main(argv=None):
         "q_cycle_fc": parameters["QCYCLE"] * 1e15,
         "q_hold_fc": parameters["QHOLD"] * 1e15,
         "pin_window_mv": clock["pin_window_mv"],
+        "q_out_fc": clock["q_out_fc"],
+        "out_kick_mv": kick,
         "vref_current_ua": blocks["vref_current"] * 1e6,
     })
     core = "extracted" if core_is_flat(Path(netlist).read_text()) else "schematic"
