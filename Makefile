@@ -83,7 +83,7 @@ crossings: build
 	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(SWEEPS)/crossings_offset > $(SWEEPS)/crossings_offset.log
 
 # The model's records take their parameters from the model bench's block simulations at each
-# corner, without its transistor gain deck.
+# corner, without its transistor gain and offset decks.
 RECORD_CORNERS ?= tt ss_cold ff_cold
 PLOT_CORNER ?= tt
 

@@ -1,4 +1,4 @@
-CUNIS model parameters: clock phases, summing-node charge and tie resistance
+CUNIS model parameters: clock phases, switch charge, input pins and tie resistance
 
 .param level=0.9 cal_on=0 tie_step=0
 
@@ -16,6 +16,8 @@ xbuf_cal_en cal_drive 0 0 vdd vdd cal_en sky130_fd_sc_hd__buf_2
 * 100 Ohm to copies of the reference pin, as the OTA holds them, so that the charge the network
 * leaves on sum can be read from the tie current. Copies keep the ties' currents out of the
 * reference, which would otherwise carry the output's switching current.
+* The charge that the opening gates leave on sum depends on the tie. At ff_cold, 10 Ohm gave
+* 0.55 fC a cycle and 1 kOhm 0.16 fC, against 0.22 fC at 100 Ohm.
 vref_source vref_drive 0 {level}
 rref vref_drive vref 50
 * The core's own DC current out of the reference, read by the block bench (vref_load, set by the
