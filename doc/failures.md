@@ -171,3 +171,13 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   extracted core). With the pin drop gone, offset.unseen_mv at ff_cold reads -0.505 mV against the
   0.45 mV line (run offset_ff_cold), where the old reading gave -0.344 mV. That row is listed in
   signoff/pending.
+- **The model's filter-mode offset missed the transistors' by 0.215 mV at tt.** The model held vin
+  and vref ideal and its output flat through phi1. In the channel the trim reference's 3 uA drops
+  the vref pin 0.15 mV across the bench's 50 Ohm and C1 samples that against vin, the network's
+  kick through the 1 kOhm source moves the phi1 mean of vin by about 0.16 mV, and the opening phi2d
+  gates put up to 30 fC on out (fs_hot), which the OTA takes a while to recover from. The model
+  bench's clock deck now loads vref with the core's current and ties sum and out to copies of the
+  vref pin, and the model's reading takes the phi1 pin mean and the kick on out. The error is
+  -0.004 to +0.068 mV at four corners (runs final_CORNER, extracted core). ff_cold still misses
+  the 0.1 mV row by 0.032 mV, because the charge that the opening gates leave on sum depends on
+  the island's impedance during the edges, which the 100 Ohm ties of the clock deck do not carry.
