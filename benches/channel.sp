@@ -6,10 +6,11 @@ CUNIS channel: calibration, then a 0.7 to 1.1 V input step
 
 * START AND TIMING
 * The run starts from the operating point at full supply with the logic in reset. The search
-* empties the integrator before each trial, so a short reset is enough. The step, the stop and
-* the supply_ua window keep their place relative to release.
+* empties the integrator before each trial, so a short reset is enough. The step and the
+* supply_ua window keep their place relative to release. The stop leaves nineteen whole periods
+* after the step, and the fit reads the last seventeen.
 .param supply_start={vdd} bias_start=10u
-.param release=0.66u step_time=8.62u stop_time=12.6u
+.param release=0.66u step_time=8.62u stop_time=10.6u
 .ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT STEP

@@ -13,8 +13,9 @@ CUNIS drift: calibrate at one temperature, then restore the code at the other an
 
 * START AND TIMING
 * Both runs start from the operating point at full supply with the logic in reset. The search
-* empties the integrator before each trial, so the calibrating run is released early. The read
-* needs 1.66 us before release for its pre-trim reading, as in the offset deck.
+* empties the integrator before each trial, so the calibrating run is released early and stops
+* 0.1 us after cal_done. The read run is released and stopped as the offset deck is, after the
+* thirteen clock edges of the pre-trim reading and fourteen whole periods after cal_done.
 .param supply_start={vdd} bias_start=10u
 .param release=0.66u
 .csparam cal_release={release}
@@ -49,7 +50,7 @@ set read_temp = "$&read_temp"
 
 * CALIBRATE
 option temp=$cal_temp
-tran 0.5n 7.5u 0 5n
+tran 0.5n 7.35u 0 5n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 meas tran therm_cal_v find v(therm) at=1.5u
@@ -67,10 +68,10 @@ rusage time tranpoints accept rejected
 * afresh, which drift.dat shows: cal_done low at reset release, then high again after the load.
 alterparam load_trim=1
 alterparam stored_code=$held
-alterparam release=1.66u
+alterparam release=1.26u
 reset
 option temp=$read_temp
-tran 0.5n 3.7u 0 5n
+tran 0.5n 3.2u 0 5n
 meas tran therm_read_v find v(therm) at=1.5u
 echo "read_temp = $read_temp"
 let held_code = 0*time + $held

@@ -4,10 +4,11 @@ CUNIS offset: uncalibrated, then calibrated, with the input at the reference
 
 * START AND TIMING
 * The run starts from the operating point at full supply with the logic in reset, so nothing but
-* the integrator settles before release. A 1 us supply ramp would need 3.06 us before release for
-* the same pre-trim reading. The stop leaves fourteen whole periods after cal_done.
+* the integrator settles before release. Release leaves exactly the thirteen clock edges that the
+* pre-trim reading needs, the first at 50 ns, and the stop leaves fourteen whole periods after
+* cal_done. A 1 us supply ramp would need 3.06 us before release for the same reading.
 .param supply_start={vdd} bias_start=10u
-.param release=1.66u stop_time=9.8u
+.param release=1.26u stop_time=9.4u
 .ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT AT THE REFERENCE
