@@ -50,7 +50,7 @@ set read_temp = "$&read_temp"
 
 * CALIBRATE
 option temp=$cal_temp
-tran 0.5n 7.35u 0 5n
+tran 0.5n 7.35u 0 20n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 meas tran therm_cal_v find v(therm) at=1.5u
@@ -71,7 +71,7 @@ alterparam stored_code=$held
 alterparam release=1.26u
 reset
 option temp=$read_temp
-tran 0.5n 3.2u 0 5n
+tran 0.5n 3.2u 0 20n
 meas tran therm_read_v find v(therm) at=1.5u
 echo "read_temp = $read_temp"
 let held_code = 0*time + $held

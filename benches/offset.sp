@@ -18,7 +18,7 @@ vsource vsource 0 {vref_level}
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
 .options reltol=1e-4 klu
-.tran 0.5n {stop_time} 0 5n
+.tran 0.5n {stop_time} 0 20n
 
 .control
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
