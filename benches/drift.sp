@@ -37,7 +37,7 @@ dtherm therm 0 thermometer
 .options reltol=1e-4 klu
 .control
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit. xtrtol restores it,
-* which moved the offset read at 85 C by 0.035 mV against a run at reltol 1e-5 and left the
+* which leaves the offset read at 85 C within 0.04 mV of a run at reltol 1e-5 and trtol 1, and the
 * search ramps unchanged to five digits.
 set xtrtol=7
 set wr_singlescale
