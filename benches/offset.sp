@@ -4,10 +4,11 @@ CUNIS offset: uncalibrated, then calibrated, with the input at the reference
 
 * START AND TIMING
 * The run starts from the operating point at full supply with the logic in reset, so nothing but
-* the integrator settles before release. A 1 us supply ramp would need 3.06 us before release for
-* the same pre-trim reading. The stop leaves fourteen whole periods after cal_done.
+* the integrator settles before release. Release leaves exactly the thirteen clock edges that the
+* pre-trim reading needs, the first at 50 ns, and the stop leaves fourteen whole periods after
+* cal_done. A 1 us supply ramp would need 3.06 us before release for the same reading.
 .param supply_start={vdd} bias_start=10u
-.param release=1.66u stop_time=9.8u
+.param release=1.26u stop_time=9.4u
 .ic v(vout)={vref_level} v(xdut.sum)={vref_level}
 
 * INPUT AT THE REFERENCE
@@ -17,7 +18,7 @@ vsource vsource 0 {vref_level}
 * The default reltol leaves about 0.07 mV of numerical error in an offset reading (tt, sample 3),
 * so these runs take reltol = 1e-4, which brings it within 0.01 mV of the tightest run.
 .options reltol=1e-4 klu
-.tran 0.5n {stop_time} 0 5n
+.tran 0.5n {stop_time} 0 20n
 
 .control
 * XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which more than doubles
