@@ -7,7 +7,7 @@ import measure
 from test_measure import PERIOD, VDD, VREF, clock, first_order, sampled, write
 
 BENCHES = Path(__file__).parent.parent / "benches"
-OFFSET_NAMES = ["clk", "vout", "vref", "rst_n", "cal_done", *measure.TRIM_BITS]
+OFFSET_NAMES = ["clk", "vin", "vout", "vref", "rst_n", "cal_done", *measure.TRIM_BITS]
 CAL_CYCLES = 65.9
 LOAD_CYCLES = 3.9
 
@@ -46,6 +46,7 @@ def fixture_record(tmp_path, release, stop, cycles, pre=6e-3, post=0.3e-3, pole=
         "clk": [clock(moment - PERIOD / 2) for moment in time],
         "vout": [VREF + (first_order(pre, 0.02, pole, 0, moment) if moment < done
                          else first_order(post, -5e-3, pole, done, moment)) for moment in time],
+        "vin": [VREF] * len(time),
         "vref": [VREF] * len(time),
         "rst_n": [VDD if moment > release else 0.0 for moment in time],
         "cal_done": [VDD if moment > done else 0.0 for moment in time],
