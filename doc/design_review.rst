@@ -252,7 +252,8 @@ from the extracted core, with the run named.
      - rows offset, offset_mismatch, offset_unseen and drift; tests/test_measure.py
        (loaded vref pin, phi2 kick of either sign, missing vin); 0.379 mV read before
        and 0.325 mV after at ss_cold (run offset_ss_cold). offset_unseen at ff_cold
-       then reads -0.505 mV against its 0.45 mV line and is listed in signoff/pending
+       then read -0.505 mV against its 0.45 mV line, and NMOS dummies on sum of 0.4 of
+       the switch bring it to -0.252 mV (run n24_ff_cold)
    * - R30
      - A synchroniser whose first stage cleared only on the clock edge passed both logic
        benches, because every reset in them lasted several edges.

@@ -80,12 +80,14 @@ xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=
 xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, 1.8 kOhm at ss, -40 C
 
 * SUM-SIDE DUMMIES
-* Half-size devices shorted on sum and switched on the opposite edge take back the half of each
-* channel and the overlap charge that the opening gate leaves on sum, so that phi1 holds no step.
-* Each device type has its own dummy, so the cancellation holds whichever type is fast.
-xn_c1_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xn_c1_sum
+* Devices shorted on sum and switched on the opposite edge take back the share of each channel
+* and the overlap charge that the opening gate leaves on sum, so that phi1 holds no step. Each
+* device type has its own dummy, so the cancellation holds whichever type is fast. Half-size NMOS
+* dummies left -0.5 mV of filter-mode offset at ff_cold that calibration cannot see, and +0.11 mV
+* at ss_cold. At 0.4 of the switch the two ends are -0.25 and +0.24 mV.
+xn_c1_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38  ; 0.4 of xn_c1_sum, centres offset.unseen_mv over the corners
 xp_c1_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c1_sum
-xn_c3_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xn_c3_sum
+xn_c3_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38  ; 0.4 of xn_c3_sum, centres offset.unseen_mv over the corners
 xp_c3_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c3_sum
 
 * BOTTOM-PLATE SWITCHES

@@ -168,7 +168,7 @@ with their reasons in signoff/pending, which `signoff run` prints.
 | cunis_trim_ref | spice/cunis_trim_ref.spice | 1/4 replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
 | cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
 | cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
-| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with half-size dummies on sum, tie and output-reset switches, 0.67 pF of MIM load on out |
+| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 0.4-size NMOS), tie and output-reset switches, 0.67 pF of MIM load on out |
 | cunis_clockgen | spice/cunis_clockgen.spice | non-overlapping phases and their delayed versions, phi2 held low during calibration |
 | cunis_comparator | spice/cunis_comparator.spice | StrongARM latch with a NAND SR latch |
 | cunis_cal | rtl/cunis_cal.sv | calibration sequencer with reset synchroniser and trim_load, co-simulated in ngspice through d_cosim |

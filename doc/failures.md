@@ -169,8 +169,16 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   gave -0.138 and +0.086 mV. Each reading is now vout - vref less 1.5 (vin - vref) at the pins, both
   averaged at the end of the phi1 hold: 0.325 mV at ss_cold instead of 0.379 mV (run offset_ss_cold,
   extracted core). With the pin drop gone, offset.unseen_mv at ff_cold reads -0.505 mV against the
-  0.45 mV line (run offset_ff_cold), where the old reading gave -0.344 mV. That row is listed in
-  signoff/pending.
+  0.45 mV line (run offset_ff_cold), where the old reading gave -0.344 mV.
+- **The filter-mode charge on sum was not centred over the corners (-0.505 mV at ff_cold).** Read
+  at the pins, offset.unseen_mv ran from -0.505 mV at ff_cold to +0.113 mV at ss_cold with the
+  half-size NMOS dummies on sum (runs offset_ff_cold, offset_ss_cold, base_off_ss_hot,
+  base_off_fs_hot). A run with 4 um NMOS dummies (runs n4_CORNER) moved every corner down, by
+  0.42 mV at ff_cold and 0.21 mV at ss_cold, which showed the slope. The NMOS dummies are now
+  2.4 um, 0.4 of the switch, and the row reads -0.252 mV at ff_cold to +0.237 mV at ss_cold (runs
+  n24_CORNER, extracted core, schematic network). The offset after calibration at ss_cold rises
+  from 0.325 to 0.450 mV, because every corner still calibrates to code 32, where the search's
+  half step adds +0.16 to +0.21 mV.
 - **The model's filter-mode offset missed the transistors' by 0.215 mV at tt.** The model held vin
   and vref ideal and its output flat through phi1. In the channel the trim reference's 3 uA drops
   the vref pin 0.15 mV across the bench's 50 Ohm and C1 samples that against vin, the network's
