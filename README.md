@@ -846,6 +846,60 @@ minutes between them. signoff starts the project's rows after the locked ones an
 its share of the cores, so the tail shrinks only with the drift deck and the fault rounds only
 with the gain deck.
 
+#### Third attempt: profile and shorter decks
+
+tools/timepoints.py reads a deck's waveform and counts the accepted points and the cut steps (a step
+shorter than 0.9 of the one before, which marks a rejected point) in each clock period, before
+release, during the search and after cal_done. From the run logs of the clean-clone CI of 52921eb:
+
+| Bench | Runs | Analysis time | Accepted / rejected points a run |
+|---|---|---|---|
+| offset | 25 | 14,437 s | 20,775 / 7,945 |
+| channel | 5 | 3,499 s | 29,106 / 10,944 |
+| gain | 5 | 1,179 s | 8,766 / 2,886 |
+| model, its gain-deck run | 5 | 1,102 s | about 8,770 / 2,880 |
+| settle | 2 | 650 s | 26,166 / 13 |
+| drift | 1 | 566 s | 24,630 / 9,474 |
+
+The offset run at tt takes 275 points a period before release, 183 during the search and 270 after
+cal_done. 90% of them fall between 1 ns before and 8 ns after a clock crossing (82% at ss_cold).
+About half of the cut steps sit in the first 1.1 ns of a clock edge, and most of the rest from 1.7
+to 3.1 ns after it, where the non-overlapping phases switch. Half periods in which the logic's
+outputs change took 104.6 points against 103.8 for the others, so the logic's edges cost nothing
+extra. Two ways of helping the solver through the clock edges gave nothing, on 3 us runs at tt: a
+clock source with 0.2 ns edges (10,148 points against 10,165) and a breakpoint 1.7 ns after every
+clock edge (10,158). signoff starts runs in the order of the [[spec]] rows, locked rows first, and
+not in the order of the [[bench]] entries, so reordering signoff/cunis.toml changes nothing.
+
+What was cut, each against hand runs of the CI's offset folders at reltol 1e-5 (ref5_tt,
+ref5_ss_cold, ref5_tt_sample_3: 0.1937, 0.3644 and 0.6124 mV after calibration), extracted core:
+
+| Deck | Largest move of offset, pre-trim or unseen (tt, ss_cold, sample 3) | Points (tt, ss_cold, sample 3) |
+|---|---|---|
+| offset, CI deck | +0.0141, +0.0148, -0.0068 mV | 28,916, 29,773, 28,902 |
+| offset, release at 1.26 us and stop at 9.4 us (relA) | +0.0141, +0.0122, -0.0075 mV | 27,355, 28,232, 27,329 |
+| offset, and a 20 ns step limit (relB, kept) | +0.0136, +0.0114, -0.0074 mV | 26,378, 27,492, 26,672 |
+
+- The offset deck's release at 1.26 us leaves exactly the thirteen clock edges of the pre-trim
+  reading, and its stop fourteen whole periods after cal_done. tests/test_deck_times.py fails
+  either deck with one period less on either side.
+- The drift deck's calibrating run stops 0.1 us after cal_done, and its read run is released and
+  stopped as the offset deck is, with the 20 ns step limit. Against a read run at reltol 1e-5 and
+  trtol 1 (dref_tt, 0.1290 mV) it reads 0.1577 mV (drift_t20), where the CI deck read 0.1650 mV,
+  in 10% fewer points.
+- The channel deck stops 19 periods after the step (the fit reads the last 17), with the 20 ns
+  step limit: corner_khz 199.518 kHz at tt against 199.525 in CI, cal_cycles unchanged and
+  supply_ua within 0.01 uA, in 22% fewer points (channel_t20).
+- The gain deck stops at 2.3 us, 11% fewer points, which moved dc_gain by 4.2e-5 at most
+  (ff_cold) against full-length readings of the CI's waveforms with the phi1-hold reading.
+
+These runs used the offset reading of the CI revision. The settle deck grew by a quarter
+(26,179 to 32,569 points at ss_cold) when its integrating phase was stretched. Replaying the CI's
+80 row runs through 8 first-in-first-out slots in their start order gives the CI's 3,160 s row
+phase exactly, and with the offset, channel and drift runs scaled by their points it ends at
+2,922 s, so about 58 minutes in all. The 25 offset runs alone still fill the 8 cores for about 28
+minutes.
+
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at
 the crossings of the specification's ranges are in doc/crossings.md.
