@@ -254,6 +254,17 @@ from the extracted core, with the run named.
        and 0.325 mV after at ss_cold (run offset_ss_cold). offset_unseen at ff_cold
        then read -0.505 mV against its 0.45 mV line, and NMOS dummies on sum of 0.4 of
        the switch bring it to -0.252 mV (run n24_ff_cold)
+   * - R29
+     - The model's summing node was the OTA input alone (0.059 pF), its tie, swing and
+       nonoverlap were typed in, and it had no term for the summing-node charge that
+       calibration cannot see.
+     - serious
+     - The model bench measures the summing node with the core and the network in each
+       phase, the swing, tie and nonoverlap at the corner, and the switch charge on sum a
+       cycle, and compares the model's filter-mode offset at code 32 with the transistors'.
+     - project row model_offset (0.1 mV) at every corner: -0.004 to +0.068 mV at four
+       corners, +0.166 mV at ff_cold (run n24_model_ff_cold), listed in signoff/pending
+       with what the model leaves out
    * - R30
      - A synchroniser whose first stage cleared only on the clock edge passed both logic
        benches, because every reset in them lasted several edges.

@@ -230,6 +230,14 @@ or an average over whole clock periods. Its tests are in tests/.
 | logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search, releases at eight points of the clock period, and resets shorter than a period, whose release must take as many cycles as after a long reset) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
 | flow | slack_ns, violations | command flow/run.sh: cunis_cal through the stock OpenROAD flow for sky130hd, timed at ss 1.60 V, -40 C and ff 1.95 V, -40 C with a 5% derate |
 
+The offset was first read against the vref pin over whole clock periods. The trim reference
+draws 2.6 to 3.6 uA from vref through the bench's 50 Ohm, so that reading counted the pin drop as
+offset, and the whole-period mean took in the integrating-phase transient. On the same waveforms
+(extracted core, the SC network of that revision), the reading at the pins in the phi1 hold moves
+the offset after calibration from 0.379 to 0.325 mV at ss_cold (run offset_ss_cold: -0.138 mV from
+the pins, +0.086 mV from the window) and from +0.610 to +0.579 mV in sample 3 at tt (run
+offset_tt_sample_3: -0.151 and +0.119 mV).
+
 The drift bench prints a bench diode's voltage in each transient (0.726 V at -40 C, 0.480 V at
 85 C), which shows that the temperature change took effect, and fails unless cal_done is low at
 the second reset release and the restored code is on the trim pins at the end.
