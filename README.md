@@ -265,7 +265,7 @@ schematics of commit e56337c, with the default seeds unless named, before the of
 drift decks took KLU, the 5 ns step limit, xtrtol and the start from the operating point (Run
 times), and they were not repeated with the new decks. They also precede the offset reading at
 the pins in the phi1 hold and the 2.4 um NMOS dummies on sum, both of which moved the offsets
-by -0.2 to +0.3 mV (Verification, doc/failures.md). The records runs ran on commit 5170226. crossings and the offset runs at ss_hot, ff_cold and fs_hot ran with the
+(Verification, doc/failures.md). The records runs ran on commit 5170226. crossings and the offset runs at ss_hot, ff_cold and fs_hot ran with the
 default ngspice tolerances that the benches had until the tolerance check below (so each offset
 can be off by about 0.07 mV); offset_tt_seed2, offset_ff_hot_low and both drift runs ran at
 reltol 1e-4, by the make targets' `signoff sim` commands with three or four cores each, side by
