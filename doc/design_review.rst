@@ -275,6 +275,17 @@ from the extracted core, with the run named.
      - row logic_bench; tests/test_logic_synchroniser.py applies
        tests/faults/sync_one_stage.patch to a copy, which fails 13 checks in that case
        and none in the others
+   * - R31
+     - CI took twice its aim: 69 minutes on 8 cores, 25 offset runs of about 52,000 time
+       points each.
+     - minor
+     - Three recorded attempts: xtrtol, the trim deck's nodesets and starts from the
+       operating point (62 minutes), then the offset, drift and channel decks cut to the
+       periods their readings need with a 20 ns step limit, and a shorter gain deck
+       (52 minutes). Every change moved the offsets by less than 0.03 mV against runs at
+       reltol 1e-5. The 25 offset runs alone still fill the cores for about 25 minutes.
+     - README (Run times): the clean-clone CI of e791a86 in 3097 s; ci_time stays in
+       signoff/pending
    * - R32
      - The core's floor plan is mostly empty: 173.6 um x 427.6 um for 3,267 um2 of
        diffusion (4.4%), with long met3 trunks on the folding nodes and sum.

@@ -24,6 +24,7 @@ ROWS = {
     "supply_current": ("Supply current, filter mode", "tt"),
     "noise": ("Input noise, estimate from .noise", "every corner"),
     "model_gain": ("Model DC gain against the transistors'", "every corner"),
+    "model_offset": ("Model filter-mode offset at code 32 less the transistors'", "every corner"),
 }
 
 

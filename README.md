@@ -24,7 +24,7 @@ a code found at one temperature still holds at the other end of the range.
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 52921eb (`bash .ci/run`,
+Every figure in this table comes from the clean-clone CI run of commit e791a86 (`bash .ci/run`,
 which runs `signoff run signoff/cunis.toml -j 8`, folder build/signoff/cunis of the clone) at the
 five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 -40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its
@@ -35,20 +35,20 @@ typical and greatest value of each row from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_typical, corner from the step | 180 to 220 kHz | 199.53 kHz | tt | met |
-| channel, corner from the step | 180 to 220 kHz | 199.51 to 199.66 kHz | every corner | met |
-| offset after calibration | 1.5 mV or less | 0.38 mV | ss_cold | met |
-| offset_mismatch, 20 samples | 1.5 mV or less | 0.61 mV | tt, sample 3 | met |
-| offset_pretrim | reported | 0.11 to 0.37 mV | every corner | stretch |
-| offset_pretrim_mismatch, sigma | reported | 3.52 mV | tt, 20 samples | stretch |
-| dc_gain | 1.485 to 1.515 | 1.4958 | ss_cold | met |
-| settling, 0.1% of the first phase step | 45 ns or less | 37.1 ns | ss_cold | met |
+| channel_typical, corner from the step | 180 to 220 kHz | 199.52 kHz | tt | met |
+| channel, corner from the step | 180 to 220 kHz | 199.50 to 199.66 kHz | every corner | met |
+| offset after calibration | 1.5 mV or less | 0.45 mV | ss_cold | met |
+| offset_mismatch, 20 samples | 1.5 mV or less | 0.77 mV | tt, sample 3 | met |
+| offset_pretrim | reported | 0.07 to 0.45 mV | every corner | stretch |
+| offset_pretrim_mismatch, sigma | reported | 3.55 mV | tt, 20 samples | stretch |
+| dc_gain | 1.485 to 1.515 | 1.4984 | fs_hot | met |
+| settling, 0.1% of the first phase step, against the settled value | 45 ns or less | 38.2 ns | ss_cold | met |
 | phase_margin, integrating phase | 60 deg or more | 74.0 deg | ff_cold | met |
 | cal_done | 100 cycles or less | 65.9 cycles | every corner | met |
 | trim_range | 15 mV or more | 16.35 mV | ss_cold | met |
 | supply_current | 550 uA or less | 335 uA | tt | met |
 | noise, estimate from .noise | 300 uV or less | 80.5 uV | ss_hot | stretch, met |
-| model_gain, model against transistors | 0.5% or less | 0.21% | ss_cold | met |
+| model_gain, model against transistors | 0.5% or less | 0.025% | ss_cold | met |
 | logic_bench, failures | 0 | 0 | Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | met |
 | flow_slack, setup and hold at ss and ff with 5% derate | 0 ns or more | 0.123 ns (hold, ff) | flow | met |
@@ -59,16 +59,19 @@ Rows of the project's own, from the same run:
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | phase_margin_phi1, holding phase | 60 deg or more | 62.0 deg | ff_cold | met |
-| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.34 mV | ff_cold | met |
+| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.26 mV | ff_cold | met |
+| model_offset, model's filter-mode offset at code 32 against the transistors' | +/-0.1 mV | +0.166 mV | ff_cold | missed, in signoff/pending; +0.018 to +0.098 mV at the other corners |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.17 mV | tt | met; 20 samples each way under Runs outside CI |
+| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.32 mV | tt | met; 20 samples each way under Runs outside CI |
 
-The run ends SIGNOFF PASS, and signoff/core.toml ends SIGNOFF PASS in the same CI run. The three
-planted faults are caught: dac_polarity (the DAC's steering pairs on the opposite folding nodes,
-in the schematic and the layout) turns trim_range to -17.1 mV at fs_hot, c3_three_units (C3 drawn
-with three units) turns dc_gain to 0.9969 at ss_cold, and sar_sign (the search keeping a bit on
-the wrong comparator sign) gives 1047 failures in the logic bench.
+The run ends SIGNOFF OPEN, because the project's row model_offset misses at ff_cold and stands in
+signoff/pending with what the model leaves out. Every locked row is met, and signoff/core.toml ends
+SIGNOFF PASS in the same CI run. The three planted faults are caught: dac_polarity (the DAC's
+steering pairs on the opposite folding nodes, in the schematic and the layout) turns trim_range to
+-17.1 mV at fs_hot, c3_three_units (C3 drawn with three units) turns dc_gain to 0.9992 at fs_hot,
+and sar_sign (the search keeping a bit on the wrong comparator sign) gives 1071 failures in the
+logic bench.
 
 One more planted case runs with the unit tests rather than in signoff. tests/test_logic_synchroniser.py
 applies tests/faults/sync_one_stage.patch (a reset synchroniser whose first stage samples rst_n on
@@ -285,12 +288,13 @@ side.
 | records_ss_cold | model, parameters from the model bench's block simulations at ss_cold on the extracted core | all three records pass. Worst residual +0.263 mV at -16.10 mV pre-trim (code 63, allowed 0.264 mV), 14 points on an end code (code 63 from -17.0 to -16.1 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49904, worst deviation -14.7 uV at the output (1.1 V) |
 | records_ff_cold | model, parameters from the model bench's block simulations at ff_cold on the extracted core | all three records pass. Worst residual -0.264 mV at -8.20 mV pre-trim (allowed 0.265 mV), 13 points on an end code (code 63 from -17.0 to -16.2 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49907, worst deviation +1.6 uV at the output (0.7 V) |
 
-The figure unseen_mv spreads more over the mismatch samples than at the corners: from -1.02 to
-+0.74 mV over the 20 samples at ff_cold, up to +0.61 mV at tt and +0.68 mV at tt with seed 2
-(offset_tt_seed2), against the plan's 0.45 mV line.
+The figure unseen_mv spreads more over the mismatch samples than at the corners: from -0.29 to
++0.71 mV over the 20 samples at tt in the clean-clone CI of e791a86, and in the sweeps above, which
+precede the pin reading and the dummy change, from -1.02 to +0.74 mV at ff_cold and up to +0.68 mV
+at tt with seed 2 (offset_tt_seed2), against the plan's 0.45 mV line.
 It takes the step from the two filter readings, or the nominal step where the kept code stays at
 100000, so part of the spread is the step's own. Every offset after calibration stayed within
-0.88 mV. signoff/pending lists it.
+0.88 mV in the sweeps and 0.77 mV in that CI. signoff/pending lists it.
 
 The records runs simulate the model (model/cunis_filter.sv) with rtl/cunis_cal.sv acting, in Icarus.
 At each corner `make records` runs the model bench without its transistor gain deck (bench
@@ -345,16 +349,18 @@ and `make drift`. The locked rows keep their samples in CI.
 ### Run times
 
 CI runs `bash .ci/run` on a clean clone with an empty HOME and no standard input, on an 8-core
-machine with nothing else running. Its aim is 30 minutes, which it does not meet. The last two:
+machine with nothing else running. Its aim is 30 minutes, which it does not meet after three
+recorded attempts:
 
 | Commit | Date | Wall time | signoff/cunis.toml rows | Faults | signoff/core.toml |
 |---|---|---|---|---|---|
 | a20e74a | 2026-12-23 | 4689 s (78 min) | 3759 s | 729 s | about 4 min |
 | 52921eb | 2026-12-23 | 3704 s (62 min) | 3164 s | 499 s | 25 s |
+| e791a86 | 2026-12-23 | 3097 s (52 min) | 2665 s | 366 s | 25 s |
 
-The 25 offset runs of the locked rows are two thirds of the machine time, and at 430 to 580 s a
-run they alone need 22 to 30 minutes of the 8 cores (the subsections below give the profile).
-signoff/pending keeps ci_time open with both attempts.
+The 25 offset runs of the locked rows are 62% of the machine time, and at 430 to 580 s a run
+they alone need 22 to 30 minutes of the 8 cores (the subsections below give the profile).
+signoff/pending keeps ci_time open with the best time, 3097 s.
 
 An earlier whole `signoff run signoff/cunis.toml -j 6`, at the default tolerances and before the model, logic and flow benches were built, took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
@@ -909,6 +915,36 @@ These runs used the offset reading of the CI revision. The settle deck grew by a
 phase exactly, and with the offset, channel and drift runs scaled by their points it ends at
 2,922 s, so about 58 minutes in all. The 25 offset runs alone still fill the 8 cores for about 28
 minutes.
+
+#### The clean-clone CI of e791a86
+
+The clean-clone `bash .ci/run` of commit e791a86, with the decks above, the phi1-hold readings and
+the stretched settle deck, exited 0 in 3097 s (52 minutes) on 2026-12-23. signoff/core.toml ended
+SIGNOFF PASS and signoff/cunis.toml SIGNOFF OPEN, with model_offset open as listed. Machine time by
+bench, read from the run folders' file times as before:
+
+| Bench | Runs | 52921eb | e791a86 |
+|---|---|---|---|
+| offset | 25 | 14,519 s, 580 s a run | 11,917 s, 477 s a run |
+| channel | 5 | 3,514 s | 2,849 s |
+| model | 5 | 1,409 s | 1,625 s, with its offset and clock decks |
+| gain | 5 | 1,196 s | 957 s |
+| settle | 2 | 655 s | 718 s |
+| drift | 1 | 571 s | 418 s |
+| trim | 25 | 485 s | 451 s |
+| loop, noise, logic, flow | 12 | 383 s | 300 s |
+| all | | 22,732 s | 19,235 s |
+
+- The offset and channel runs filled the 8 cores first, and the last offset run ended 33 minutes
+  in.
+- The drift run started 37 minutes in and ended the rows at 44 minutes, alone for about 5 of
+  them.
+- The faults took 6.1 minutes, most of it c3_three_units with the shorter gain deck.
+
+The offset runs took 18% less than in the previous CI, of which the deck accounts for about 8%
+by its time points. The rest is the host, which varies by about a sixth between runs. The 25
+offset runs alone still need about 25 minutes of the 8 cores. With three attempts recorded,
+ci_time stays in signoff/pending at 3097 s.
 
 Design failures met on the way, with their causes and fixes, are in doc/failures.md. The review
 findings of the plan and the runs that cover them are in doc/design_review.rst, and the runs at

@@ -44,31 +44,34 @@ greatest value over the five corners of the sign-off table (tt at 1.8 V and 27 C
 85 C or -40 C, ff at 1.98 V and -40 C, fs at 1.62 V and 85 C) or over the 20 mismatch samples at
 tt, with the corner or sample named. In every run cunis_core is simulated from its extracted
 layout and the SC network, the clock generator and the comparator from their schematics with
-estimated wire loads. The trim rows simulate the extracted core alone. The model row compares the
-real-number model with these transistors at the same corner.
+estimated wire loads. The trim rows simulate the extracted core alone. The model rows compare the
+real-number model with these transistors at the same corner. The model's offset row misses the
+project's 0.1 mV at ff_cold, because the model does not carry the impedance of the summing node
+during the switch edges (README, signoff/pending).
 
 <!-- BEGIN electrical -->
-Figures from the sign-off run clean-clone CI of 52921eb.
+Figures from the sign-off run clean-clone CI of e791a86.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| DC gain, 0.7 to 1.1 V input | every corner | 1.4958 (ss_cold) | 1.4989 | 1.4989 (ff_cold) |  | core extracted, other blocks schematic |
-| Corner frequency, from the step response | every corner | 199.51 (fs_hot) | 199.53 | 199.66 (ss_cold) | kHz | core extracted, other blocks schematic |
-| Offset after calibration, at the input, magnitude | every corner | 0.11291 (fs_hot) | 0.20781 | 0.37926 (ss_cold) | mV | core extracted, other blocks schematic |
-| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.010438 (tt sample 2) |  | 0.61015 (tt sample 3) | mV | core extracted, other blocks schematic |
-| Offset before calibration, magnitude | every corner | 0.11156 (fs_hot) | 0.20294 | 0.36967 (ss_cold) | mV | core extracted, other blocks schematic |
-| Offset before calibration, sigma | tt, 20 mismatch samples | 3.5198 (tt, sigma of 20 samples) |  | 3.5198 (tt, sigma of 20 samples) | mV | core extracted, other blocks schematic |
-| Offset after a -40 to 85 C change with the code held | tt | 0.165 (tt) | 0.165 | 0.165 (tt) | mV | core extracted, other blocks schematic |
-| Settling to 0.1% of the first phase step | ss corners | 34.068 (ss_hot) |  | 37.105 (ss_cold) | ns | core extracted, other blocks schematic |
-| Phase margin, integrating phase | every corner | 74.016 (ff_cold) | 77.633 | 83.697 (ss_hot) | deg | core extracted, other blocks schematic |
-| Phase margin, holding phase | every corner | 62.033 (ff_cold) | 64 | 65.695 (ss_hot) | deg | core extracted, other blocks schematic |
-| Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.905 (ss_cold) | cycles | core extracted, other blocks schematic |
+| DC gain, 0.7 to 1.1 V input | every corner | 1.4984 (fs_hot) | 1.4988 | 1.4992 (ff_cold) |  | core extracted, other blocks schematic |
+| Corner frequency, from the step response | every corner | 199.5 (fs_hot) | 199.52 | 199.66 (ss_cold) | kHz | core extracted, other blocks schematic |
+| Offset after calibration, at the input, magnitude | every corner | 0.062247 (ff_cold) | 0.33942 | 0.4506 (ss_cold) | mV | core extracted, other blocks schematic |
+| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.020671 (tt sample 19) |  | 0.77012 (tt sample 3) | mV | core extracted, other blocks schematic |
+| Offset before calibration, magnitude | every corner | 0.065365 (ff_cold) | 0.33864 | 0.45021 (ss_cold) | mV | core extracted, other blocks schematic |
+| Offset before calibration, sigma | tt, 20 mismatch samples | 3.5535 (tt, sigma of 20 samples) |  | 3.5535 (tt, sigma of 20 samples) | mV | core extracted, other blocks schematic |
+| Offset after a -40 to 85 C change with the code held | tt | 0.3218 (tt) | 0.3218 | 0.3218 (tt) | mV | core extracted, other blocks schematic |
+| Settling to 0.1% of the first phase step | ss corners | 34.468 (ss_hot) |  | 38.206 (ss_cold) | ns | core extracted, other blocks schematic |
+| Phase margin, integrating phase | every corner | 74.009 (ff_cold) | 77.629 | 83.698 (ss_hot) | deg | core extracted, other blocks schematic |
+| Phase margin, holding phase | every corner | 61.992 (ff_cold) | 63.962 | 65.662 (ss_hot) | deg | core extracted, other blocks schematic |
+| Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.904 (ss_cold) | cycles | core extracted, other blocks schematic |
 | Trim range at the input, signed | every corner | 16.348 (ss_cold) | 16.492 | 16.612 (fs_hot) | mV | core extracted |
 | Trim step change from -40 to 85 C | every corner | 1.2539 (ff_cold) | 1.2689 | 1.5518 (fs_hot) | % | core extracted |
 | Trim step error, worst code transition | tt, 20 mismatch samples | 0.030963 (tt sample 6) |  | 0.26705 (tt sample 12) | steps | core extracted |
-| Supply current, filter mode | tt | 334.86 (tt) | 334.86 | 334.86 (tt) | uA | core extracted, other blocks schematic |
-| Input noise, estimate from .noise | every corner | 55.508 (ff_cold) | 58.806 | 80.501 (ss_hot) | uV | core extracted, other blocks schematic |
-| Model DC gain against the transistors' | every corner | 0.0049359 (tt) | 0.0049359 | 0.21326 (ss_cold) | % | core extracted, other blocks schematic |
+| Supply current, filter mode | tt | 334.85 (tt) | 334.85 | 334.85 (tt) | uA | core extracted, other blocks schematic |
+| Input noise, estimate from .noise | every corner | 55.509 (ff_cold) | 58.807 | 80.505 (ss_hot) | uV | core extracted, other blocks schematic |
+| Model DC gain against the transistors' | every corner | 0.0055236 (fs_hot) | 0.008641 | 0.025309 (ss_cold) | % | core extracted, other blocks schematic |
+| Model filter-mode offset at code 32 less the transistors' | every corner | 0.017554 (ss_cold) | 0.098442 | 0.16554 (ff_cold) | mV | core extracted, other blocks schematic |
 <!-- END electrical -->
 
 ## Calibration
