@@ -368,7 +368,7 @@ and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
 A whole `bash .ci/run` on a clean clone of the final configuration (reltol 1e-4, no drift row)
 took 61 minutes of wall time on the same 8-core machine, above the 30-minute aim, and ended
 SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/cunis.toml with only the five
-unbuilt rows open. Its figures at reltol 1e-4 match the table above within 0.06 mV: offset
+unbuilt rows open. Its figures at reltol 1e-4 matched the figures of that revision within 0.06 mV: offset
 0.37 mV worst (ss_cold), offset_mismatch 0.62 mV (tt, sample 3), offset_unseen -0.34 mV
 (ff_cold), and the other rows as above.
 
