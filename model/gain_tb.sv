@@ -1,4 +1,5 @@
-// DC gain of the model between the two ends of the input range.
+// Filter-mode offset of the model at the reset code, then its DC gain between the two ends of the
+// input range.
 
 `timescale 1ns / 1ps
 
@@ -29,7 +30,7 @@ module gain_tb;
   parameter integer CYCLES = 400;  // 50 time constants of the filter
 
   logic clk = 1'b0;
-  real  vin = VIN_LOW;
+  real  vin = 0.9;
   real  vref = 0.9;
   real  vout;
   real  vout_low;
@@ -47,7 +48,16 @@ module gain_tb;
 
   always #50 clk = ~clk;
 
+  // The model's output changes only at clock edges, so the value after a falling edge is the one
+  // that phi1 settled to, and the value after a rising edge the end of phi2.
   initial begin
+    repeat (CYCLES) @(posedge clk);
+    #1 $display("model.vout_phi2 = %.9f", vout);
+    @(negedge clk);
+    #1 $display("model.vout_phi1 = %.9f", vout);
+    $display("model.vref = %.9f", vref);
+
+    vin = VIN_LOW;
     repeat (CYCLES) @(posedge clk);
     vout_low = vout;
     vin = VIN_HIGH;

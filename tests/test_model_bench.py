@@ -282,7 +282,7 @@ def _model(tmp_path, **changes):
 
 def _model_offset(tmp_path, **changes):
     parameters = dict(_parameters(), GAIN=1e9, BOW2=0.0, BOW3=0.0, **changes)
-    text = model_bench.run_model(parameters, tmp_path, "offset_tb", ("model/offset_tb.sv", "model/cunis_filter.sv"))
+    text = model_bench.run_model(parameters, tmp_path)
     return model_bench.model_offset(text, 0.0, 0.0)
 
 

@@ -364,10 +364,10 @@ def main(argv=None):
                    f".param vref_load={blocks['vref_current']:.6g}\n.include {folder / 'buffer.spice'}\n")
         clock = read_echoes(run_ngspice(folder / "clock.sp", folder), CLOCK_FIGURES)
         parameters = model_parameters(blocks, transfer, capacitors, clock, analog_sum)
-        model = model_gain(run_model(parameters, folder))
+        model_text = run_model(parameters, folder)
+        model = model_gain(model_text)
         kick = output_kick_mv(parameters, clock["q_out_fc"])
-        offset = model_offset(run_model(parameters, folder, "offset_tb", ("model/offset_tb.sv", "model/cunis_filter.sv")),
-                              clock["pin_window_mv"], kick)
+        offset = model_offset(model_text, clock["pin_window_mv"], kick)
 
         figures = {}
         if not arguments.skip_channel:

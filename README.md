@@ -229,7 +229,7 @@ or an average over whole clock periods. Its tests are in tests/.
 | trim | range_mv, step_drift_pct, step_error_steps | signed trim range at the filter input; the 64 codes at -40 C and the end codes at 85 C in one run |
 | drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |
 | noise | noise_uv | integrated output noise referred to the input, an estimate from .noise |
-| model | gain_error_pct, gain, channel_gain, offset_error_mv, offset_mv, channel_offset_mv | command tools/model_bench.py: capacitor units read from the netlist; the OTA's transfer, gm, output current and swing, pre-trim offset, trim step, calibration unit, vref current and the summing-node capacitance in each phase (core with the network, tie, dummies and switch gates) from benches/model_blocks.sp; the nonoverlap time, tie resistance, switch charge on sum a cycle and in the hold, the kick on out and the phi1 mean of vin - vref from benches/model_clock.sp (schematic clock generator and network); the model's gain from model/gain_tb.sv and its filter-mode offset at code 32 from model/offset_tb.sv; the transistors' gain from a run of the gain deck and their offset at code 32 from benches/model_offset.sp (logic in reset, vout - vref over 1.5 less vin - vref through each phi1 half), at the same corner |
+| model | gain_error_pct, gain, channel_gain, offset_error_mv, offset_mv, channel_offset_mv | command tools/model_bench.py: capacitor units read from the netlist; the OTA's transfer, gm, output current and swing, pre-trim offset, trim step, calibration unit, vref current and the summing-node capacitance in each phase (core with the network, tie, dummies and switch gates) from benches/model_blocks.sp; the nonoverlap time, tie resistance, switch charge on sum a cycle and in the hold, the kick on out and the phi1 mean of vin - vref from benches/model_clock.sp (schematic clock generator and network); the model's filter-mode offset at code 32 and its gain from model/gain_tb.sv; the transistors' gain from a run of the gain deck and their offset at code 32 from benches/model_offset.sp (logic in reset, vout - vref over 1.5 less vin - vref through each phi1 half), at the same corner |
 | logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search, releases at eight points of the clock period, and resets shorter than a period, whose release must take as many cycles as after a long reset) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
 | flow | slack_ns, violations | command flow/run.sh: cunis_cal through the stock OpenROAD flow for sky130hd, timed at ss 1.60 V, -40 C and ff 1.95 V, -40 C with a 5% derate |
 
