@@ -53,9 +53,11 @@ datasheet:
 	$(PYTHON) tools/plot_trim.py $(RUN)/spec/trim/tt/trim_codes.dat doc/plots/trim_codes.png \
 	  --title "trim bench at tt, core extracted, $(RUN_NAME)"
 
+# A local run and its plot stay under build/; only the datasheet target writes doc/plots.
 sim: build
 	signoff sim $(SIGNOFF_CONFIG) channel --corner tt --out $(SIM_OUT)
-	$(PYTHON) tools/plot_channel.py $$(find $(SIM_OUT) -name channel.dat | head -n 1) doc/plots/channel.png
+	$(PYTHON) tools/plot_channel.py $$(find $(SIM_OUT) -name channel.dat | head -n 1) $(SIM_OUT)/channel.png \
+	  --label "tt, $(SIM_OUT)"
 
 # SWEEPS OUTSIDE CI
 # Each writes its figures under build/sweeps. A missed row still leaves its figures, so every
