@@ -13,7 +13,7 @@ build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 
-build/gds/cunis_core.gds: layout/cunis_core.py
+build/gds/cunis_core.gds: layout/cunis_core.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON) layout/cunis_core.py $@
 
