@@ -7,6 +7,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
     "met3_pin": (70, 16), "boundary": (235, 4),
+    "via3": (70, 44), "met4": (71, 20), "met4_label": (71, 5), "met4_pin": (71, 16), "capm": (89, 44),
 }
 
 GRID = 0.005
@@ -193,7 +194,7 @@ class Floor:
             self._channel([net for _, _, net in up], up)
         self.right = max(self.right, x2 + RING)
 
-    def trunks(self, ports):
+    def trunks(self, ports, pins=None):
         """met3 trunk for every net in more than one channel or at a port, each near its stubs."""
         d = self.d
         spans = {}
@@ -213,11 +214,12 @@ class Floor:
                 if track[0] == net:
                     track[2], track[3] = min(track[2], x - 0.2), max(track[3], x + 0.2)
                     via2(d, x, track[1])
-            if net in ports:
+            if net in (ports if pins is None else pins):
                 d.box("met3_pin", x - 0.2, high - 0.2, x + 0.2, high + 0.2)
                 d.label("met3_label", x, high, net)
         for net, y, xmin, xmax in self.tracks:
             d.box("met2", xmin, y - 0.15, xmax, y + 0.15)
+        self.trunk_x = place
         return max([self.right] + list(place.values())) + 1.0, top + 0.2
 
 

@@ -33,38 +33,6 @@ xc2_14 sum out sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 xc_load_0 out vss sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 xc_load_1 out vss sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 
-* BOTTOM-PLATE ESTIMATES
-* The MIM model has no plate-to-substrate capacitance, so 8 fF is added under every unit. The met3
-* plate is about 13.4 um square (180 um2 at 12.37 aF/um2 and 54 um of edge at 40.99 aF/um in the
-* kit's extraction rules, 4.4 fF), plus about 3.6 fF for the met3 strap to its switches.
-cbp_c1_0 c1_bottom vss 8f
-cbp_c1_1 c1_bottom vss 8f
-cbp_c1_2 c1_bottom vss 8f
-cbp_c3_0 c3_bottom vss 8f
-cbp_c3_1 c3_bottom vss 8f
-cbp_c2_0 out vss 8f
-cbp_c2_1 out vss 8f
-cbp_c2_2 out vss 8f
-cbp_c2_3 out vss 8f
-cbp_c2_4 out vss 8f
-cbp_c2_5 out vss 8f
-cbp_c2_6 out vss 8f
-cbp_c2_7 out vss 8f
-cbp_c2_8 out vss 8f
-cbp_c2_9 out vss 8f
-cbp_c2_10 out vss 8f
-cbp_c2_11 out vss 8f
-cbp_c2_12 out vss 8f
-cbp_c2_13 out vss 8f
-cbp_c2_14 out vss 8f
-
-* WIRE-LOAD ESTIMATES
-cw_c1_top c1_top vss 3f
-cw_c3_top c3_top vss 3f
-cw_sum sum vss 5f
-cw_cal_en_b cal_en_b vss 5f
-cw_out_rst_b out_rst_b vss 3f
-
 * TOP-PLATE SWITCHES
 * The phi1 gates match the phi2 gates, so that the charge the phi1 gate leaves on a top plate
 * cancels what the phi2 gate takes from it. The NMOS is sized against the PMOS for the least net
