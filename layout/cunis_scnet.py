@@ -45,6 +45,7 @@ UNIT = 12.76                        # capm side, w = l of the schematic's units
 PLATE = UNIT + 0.28                 # met3 bottom plate, 0.14 um around capm
 PLATE_SPACE = 1.2                   # capm.2b, also met3 of other nets to a plate
 TRACK = 0.6
+QUIET = ["c1_top", "c3_top", "sum", "out", "vss", "c1_bottom", "c3_bottom"]   # track order in a channel
 TOP_X = UNIT / 2                    # met4 strip and top-plate stub
 BOTTOM_X = UNIT / 2 + 3             # met3 finger of the bottom plate
 
@@ -56,17 +57,16 @@ def unit_nets():
 
 
 def channel_slots(tops, bottoms, gap):
-    """Track heights above the lower plate, landings and fingers 1.34 um from the lower capm."""
+    """Track heights above the lower plate, landings and fingers 1.34 um from the lower capm.
+
+    Top plates take the lowest tracks, then vss, which shields them from the driven bottom plates.
+    """
     low = PLATE_SPACE + 0.3
     slots = [low + index * TRACK for index in range(int((gap - 0.45 - low) / TRACK + 1e-6) + 1)]
-    middle = [y for y in slots if y <= gap - low]
-    if len(tops) > len(middle) or len(tops | bottoms) > len(slots):
+    nets = sorted(tops, key=QUIET.index) + sorted(bottoms - tops, key=QUIET.index)
+    if len(nets) > len(slots) or (tops and slots[len(tops) - 1] > gap - low):
         return None
-    place = dict(zip(sorted(tops), middle))
-    free = [y for y in slots if y not in place.values()]
-    for net in sorted(bottoms - tops):
-        place[net] = free.pop(0)
-    return place
+    return dict(zip(nets, slots))
 
 
 def array(d, x0, y0):
@@ -135,7 +135,7 @@ def array(d, x0, y0):
 
     # met3 trunks right of the array, one a net
     right = x0 + columns * pitch_x + PLATE_SPACE
-    nets = sorted({net for _, net in tracks})
+    nets = [net for net in LINKS if any(net == name for _, name in tracks)]
     trunk_x = {net: right + index * 0.8 for index, net in enumerate(nets)}
     spans = {}
     for (k, net), (y, xmin) in tracks.items():
@@ -171,35 +171,35 @@ def switches(d):
                            group("n_bottom", "c1_bottom", "phi2d", "vref"),
                            group("n_bottom", "c3_bottom", "phi1d", "vref"),
                            group("n_bottom", "c3_bottom", "phi2d", "out"),
-                           group("n_reset", "out", "out_rst", "vref"),
-                           group("n_ref", "c1_top", "phi1", "vref"),
-                           group("n_ref", "c3_top", "phi1", "vref"),
-                           group("n_tie", "sum", "cal_en", "vref")], "vss")
+                           group("n_reset", "out", "out_rst", "vref")], "vss")
     floor.row("pfet_lvt", [group("p_bottom", "c1_bottom", "phi1db", "vin"),
                            group("p_bottom", "c1_bottom", "phi2db", "vref"),
                            group("p_bottom", "c3_bottom", "phi1db", "vref"),
-                           group("p_bottom", "c3_bottom", "phi2db", "out"),
-                           group("p_ref", "c1_top", "phi1b", "vref"),
-                           group("p_ref", "c3_top", "phi1b", "vref")], "vdd")
-    floor.row("pfet_lvt", [group("p_reset", "out", "out_rst_b", "vref"),
-                           group("p_tie", "sum", "cal_en_b", "vref")], "vdd")
+                           group("p_bottom", "c3_bottom", "phi2db", "out")], "vdd")
+    floor.row("pfet_lvt", [group("p_reset", "out", "out_rst_b", "vref"), group("p_tie", "sum", "cal_en_b", "vref")], "vdd")
 
-    # SUM-SIDE PAIRS
+    # TOP-PLATE AND SUM-SIDE GATES
     # The C1 and C3 gates and their dummies are mirrored about the row's middle, plate ends outside.
-    floor.row("pfet_lvt", [group("p_sum", "c1_top", "phi2b", "sum"), group("p_dummy", "sum", "phi2", "sum"),
-                           group("p_dummy", "sum", "phi2", "sum"), group("p_sum", "c3_top", "phi2b", "sum")], "vdd")
-    floor.row("nfet_lvt", [mirrored("n_sum", "c1_top", "phi2", "sum"), group("n_dummy", "sum", "phi2b", "sum"),
-                           group("n_dummy", "sum", "phi2b", "sum"), group("n_sum", "c3_top", "phi2", "sum")], "vss")
+    floor.row("pfet_lvt", [group("p_ref", "c1_top", "phi1b", "vref"), group("p_sum", "c1_top", "phi2b", "sum"),
+                           group("p_dummy", "sum", "phi2", "sum"), group("p_dummy", "sum", "phi2", "sum"),
+                           group("p_sum", "c3_top", "phi2b", "sum"), group("p_ref", "c3_top", "phi1b", "vref")], "vdd")
+    floor.row("nfet_lvt", [group("n_tie", "sum", "cal_en", "vref"),
+                           group("n_ref", "c1_top", "phi1", "vref"), mirrored("n_sum", "c1_top", "phi2", "sum"),
+                           group("n_dummy", "sum", "phi2b", "sum"), group("n_dummy", "sum", "phi2b", "sum"),
+                           group("n_sum", "c3_top", "phi2", "sum"), mirrored("n_ref", "c3_top", "phi1", "vref")], "vss")
     return floor
 
 
-LINKS = ["sum", "c1_top", "c3_top", "out", "c1_bottom", "c3_bottom", "vss"]
+# Top plates and sum stand apart from the clocks, behind vss and vref.
+LINKS = ["sum", "c1_top", "c3_top", "vss", "out", "c1_bottom", "c3_bottom"]
+ORDER = LINKS[:4] + ["vref", "vin"] + LINKS[4:] + ["cal_en", "cal_en_b", "out_rst", "out_rst_b", "phi1", "phi1b",
+                                                 "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db", "vdd"]
 PROBED = ["c1_top", "c1_bottom", "c3_top", "c3_bottom", "cal_en_b", "out_rst_b"]
 
 
 def scnet(d):
     floor = switches(d)
-    width, height = floor.trunks(set(PORTS) | set(LINKS), pins=set(PORTS))
+    width, height = floor.trunks(set(PORTS) | set(LINKS), pins=set(PORTS), order=ORDER)
 
     # array left of the switches, joined through met4 links above them
     columns = len(ARRAY[0])

@@ -194,8 +194,11 @@ class Floor:
             self._channel([net for _, _, net in up], up)
         self.right = max(self.right, x2 + RING)
 
-    def trunks(self, ports, pins=None):
-        """met3 trunk for every net in more than one channel or at a port, each near its stubs."""
+    def trunks(self, ports, pins=None, order=None):
+        """met3 trunk for every net in more than one channel or at a port, each near its stubs.
+
+        With order, the trunks stand side by side in that order from the left edge instead.
+        """
         d = self.d
         spans = {}
         for net, _, xmin, xmax in self.tracks:
@@ -204,8 +207,12 @@ class Floor:
         wanted = {net: sorted(spans[net])[len(spans[net]) // 2] for net in nets}
         top = self.y + 0.5
         place, last = {}, -1.0
-        for net in sorted(nets, key=wanted.get):
-            place[net] = last = max(wanted[net], last + 0.8)
+        if order is None:
+            for net in sorted(nets, key=wanted.get):
+                place[net] = last = max(wanted[net], last + 0.8)
+        else:
+            for net in sorted(nets, key=lambda net: (order.index(net) if net in order else len(order), net)):
+                place[net] = last = max(1.0, last + 0.8)
         for net, x in place.items():
             ys = [track[1] for track in self.tracks if track[0] == net]
             high = top if net in ports else max(ys)
