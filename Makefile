@@ -7,7 +7,7 @@ SIM_OUT := build/sim
 
 all: build
 
-build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds
+build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds
 
 build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	mkdir -p build/cosim
@@ -16,6 +16,10 @@ build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 build/gds/cunis_core.gds: layout/cunis_core.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON) layout/cunis_core.py $@
+
+build/gds/cunis_scnet.gds: layout/cunis_scnet.py layout/draw.py
+	mkdir -p build/gds
+	$(PYTHON) layout/cunis_scnet.py $@
 
 # Verilator build for decks that restart the logic after a reset. The port headers are what
 # ngspice's vlnggen script would write.
@@ -34,8 +38,9 @@ build/cosim/cunis_cal.so: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	g++ --shared $(VERILATED)/verilator_shim.o $(VERILATED)/verilated.o $(VERILATED)/verilated_threads.o \
 	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
 
-plots: build/gds/cunis_core.gds
+plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/cunis_scnet.gds doc/plots/scnet_layout.png
 
 # DATASHEET
 # The electrical table and the curves come from a whole sign-off run of signoff/cunis.toml (RUN),

@@ -58,6 +58,15 @@ def test_a_third_c3_unit_is_counted():
     assert capacitors["units"]["c3"] == 3
 
 
+def test_dummy_units_and_extracted_lines_are_read():
+    extra = ("X40 vss vss sky130_fd_pr__cap_mim_m3_1 l=12.76 w=12.76\n"
+             "X41 sum out sky130_fd_pr__cap_mim_m3_1 l=12.76 w=12.76\n"
+             "Cw7 vss sum 1.5e-15\n.ends cunis_scnet")
+    capacitors = model_bench.network_capacitors(NETLIST.replace(".ends cunis_scnet", extra))
+    assert capacitors["units"] == {"c1": 3, "c3": 2, "c2": 5, "load": 1}
+    assert capacitors["fixed_sum"] == pytest.approx(6.5e-15)
+
+
 @pytest.mark.parametrize("change", [
     ("xc3_1 c3_top c3_bottom sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76", "xc3_1 c3_top c3_bottom sky130_fd_pr__cap_mim_m3_1 w=12.76"),
     ("xc3_1 c3_top c3_bottom sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76", "xc3_1 c3_top c3_bottom sky130_fd_pr__cap_mim_m3_1 w=12.76 l=6"),
@@ -329,8 +338,9 @@ def test_model_output_missing_fails():
 
 
 def test_planted_c3_fault_moves_the_model(tmp_path):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/cunis_scnet.spice").write_text((model_bench.ROOT / "spice/cunis_scnet.spice").read_text())
+    for path in ("spice/cunis_scnet.spice", "layout/cunis_scnet.py"):
+        (tmp_path / path).parent.mkdir(exist_ok=True)
+        (tmp_path / path).write_text((model_bench.ROOT / path).read_text())
     patch = model_bench.ROOT / "tests/faults/c3_three_units.patch"
     subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
     product = model_bench.network_capacitors((model_bench.ROOT / "spice/cunis_scnet.spice").read_text())

@@ -83,6 +83,8 @@ def network_capacitors(netlist):
             if "w" not in parameters or "l" not in parameters:
                 raise BenchError(f"capacitor without w and l: {line}")
             nodes = tuple(node.lower() for node in words[1:3])
+            if nodes[0] == nodes[1]:
+                continue                        # a drawn dummy unit, both plates on one net
             group = positions.get(nodes) or positions.get(nodes[::-1])
             if group is None:
                 raise BenchError(f"capacitor in no known position: {line}")
