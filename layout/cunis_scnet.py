@@ -45,7 +45,7 @@ UNIT = 12.76                        # capm side, w = l of the schematic's units
 PLATE = UNIT + 0.28                 # met3 bottom plate, 0.14 um around capm
 PLATE_SPACE = 1.2                   # capm.2b, also met3 of other nets to a plate
 TRACK = 0.6
-QUIET = ["c1_top", "c3_top", "sum", "out", "vss", "c1_bottom", "c3_bottom"]   # track order in a channel
+QUIET = ["c1_top", "c3_top", "sum", "vss", "out", "c1_bottom", "c3_bottom"]   # track order in a channel
 TOP_X = UNIT / 2                    # met4 strip and top-plate stub
 BOTTOM_X = UNIT / 2 + 3             # met3 finger of the bottom plate
 
@@ -59,12 +59,12 @@ def unit_nets():
 def channel_slots(tops, bottoms, gap):
     """Track heights above the lower plate, landings and fingers 1.34 um from the lower capm.
 
-    Top plates take the lowest tracks, then vss, which shields them from the driven bottom plates.
+    C1 and C3 tops take the lowest tracks, then vss, which shields them from the driven nets.
     """
     low = PLATE_SPACE + 0.3
     slots = [low + index * TRACK for index in range(int((gap - 0.45 - low) / TRACK + 1e-6) + 1)]
-    nets = sorted(tops, key=QUIET.index) + sorted(bottoms - tops, key=QUIET.index)
-    if len(nets) > len(slots) or (tops and slots[len(tops) - 1] > gap - low):
+    nets = sorted(tops | bottoms, key=QUIET.index)
+    if len(nets) > len(slots) or any(slots[nets.index(net)] > gap - low for net in tops):
         return None
     return dict(zip(nets, slots))
 
@@ -76,7 +76,7 @@ def array(d, x0, y0):
 
     # channel k lies below row k and takes the top plates of row k - 1 and the bottom plates of row k
     def channel_nets(k):
-        tops = {units[(k - 1, c)][0] for c in range(columns) if k > 0 and ARRAY[rows - k][c] != "D"}
+        tops = {units[(k - 1, c)][0] for c in range(columns) if k > 0 and ARRAY[rows - k][c] not in "DS"}
         bottoms = {units[(k, c)][1] for c in range(columns)} if k < rows else set()
         return tops, bottoms
 
@@ -119,7 +119,17 @@ def array(d, x0, y0):
         d.box("met3", x + BOTTOM_X - 0.25, track_y - 0.25, x + BOTTOM_X + 0.25, y - 0.14)
         d.centred("via2", x + BOTTOM_X, track_y, 0.2, 0.2)
 
-        if ARRAY[rows - 1 - row][column] == "D":
+        letter = ARRAY[rows - 1 - row][column]
+        if letter == "S":
+            # C2 tops joined on met4 to their right and upper C2 neighbours
+            d.box("met4", x + TOP_X - 0.3, y + 0.3, x + TOP_X + 0.3, y + UNIT - 0.3)
+            if column + 1 < columns and ARRAY[rows - 1 - row][column + 1] == "S":
+                d.box("met4", x + TOP_X - 0.3, y + UNIT - 1.0, x + pitch_x + TOP_X + 0.3, y + UNIT - 0.4)
+            if row + 1 < rows and ARRAY[rows - 2 - row][column] == "S":
+                d.box("met4", x + TOP_X - 0.3, y + 0.3, x + TOP_X + 0.3, y + pitch_y + UNIT - 0.3)
+            continue
+
+        if letter == "D":
             # dummy top plate tied to its own bottom plate on a met3 tab above the capm
             d.box("met4", x + TOP_X - 0.3, y + 0.3, x + TOP_X + 0.3, y + UNIT + 0.7)
             d.box("met3", x + TOP_X - 0.25, y + UNIT, x + TOP_X + 0.25, y + UNIT + 0.84)
@@ -133,11 +143,16 @@ def array(d, x0, y0):
         d.centred("via3", x + TOP_X, track_y, 0.2, 0.2)
         d.centred("via2", x + TOP_X, track_y, 0.2, 0.2)
 
-    # met3 trunks right of the array, one a net
+    # met3 trunks right of the array, one a net, and sum on met4
     right = x0 + columns * pitch_x + PLATE_SPACE
-    nets = [net for net in LINKS if any(net == name for _, name in tracks)]
-    trunk_x = {net: right + index * 0.8 for index, net in enumerate(nets)}
-    spans = {}
+    trunk_x = {net: right + index * 0.8 for index, net in enumerate(LINKS)}
+    row = rows // 2
+    column = max(c for c in range(columns) if ARRAY[rows - 1 - row][c] == "S")
+    x, y = capm_origin(row, column)
+    exit_y = y + UNIT + 0.14 + 1.2
+    d.box("met4", x + TOP_X - 0.3, y + 0.3, x + TOP_X + 0.3, exit_y + 0.3)
+    d.box("met4", x + TOP_X - 0.3, exit_y - 0.3, trunk_x["sum"] + 0.3, exit_y + 0.3)
+    spans = {"sum": (exit_y, exit_y)}
     for (k, net), (y, xmin) in tracks.items():
         x = trunk_x[net]
         d.box("met2", xmin - 0.3, y - 0.15, x + 0.2, y + 0.15)
@@ -201,7 +216,7 @@ def scnet(d):
     floor = switches(d)
     width, height = floor.trunks(set(PORTS) | set(LINKS), pins=set(PORTS), order=ORDER)
 
-    # array left of the switches, joined through met4 links above them
+    # array left of the switches, joined through met4 links above them, sum on met4 throughout
     columns = len(ARRAY[0])
     array_width = columns * (PLATE + PLATE_SPACE) + 0.2 + len(LINKS) * 0.8 + 1.0
     trunk_x, spans, array_top = array(d, -array_width, 0.0)
@@ -209,11 +224,14 @@ def scnet(d):
         y = height + 1.0 + index * 1.0
         left, right = trunk_x[net], floor.trunk_x[net]
         low, high = spans[net]
-        d.box("met3", left - 0.2, low - 0.2, left + 0.2, max(high, y) + 0.2)
         d.box("met3", right - 0.2, height - 0.4, right + 0.2, y + 0.2)
         d.box("met4", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
-        d.centred("via3", left, y, 0.2, 0.2)
         d.centred("via3", right, y, 0.2, 0.2)
+        if net == "sum":
+            d.box("met4", left - 0.3, low - 0.3, left + 0.3, y + 0.2)
+        else:
+            d.box("met3", left - 0.2, low - 0.2, left + 0.2, max(high, y) + 0.2)
+            d.centred("via3", left, y, 0.2, 0.2)
 
     for net in PROBED:
         for name, y, xmin, xmax in floor.tracks:
