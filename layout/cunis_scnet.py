@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from draw import Drawing, Floor, dummy, stack
+from draw import Drawing, Floor, stack
 
 # DEVICE SIZES
 # w and l in um a finger, and the finger count, which is the schematic's m.
@@ -70,7 +70,7 @@ def channel_slots(tops, bottoms, gap):
 
 
 def array(d, x0, y0):
-    """Draws the units with x0, y0 the lower left of the lowest channel; returns trunk x and spans."""
+    """Units with x0, y0 the lower left of the lowest channel; gives the trunk places and spans."""
     units = unit_nets()
     rows, columns = len(ARRAY), len(ARRAY[0])
 
@@ -159,7 +159,7 @@ def array(d, x0, y0):
         d.centred("via2", x, y, 0.2, 0.2)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
-    return trunk_x, spans, y0 + first + 0.14 + rows * pitch_y
+    return trunk_x, spans
 
 
 # SWITCHES
@@ -214,12 +214,12 @@ PROBED = ["c1_top", "c1_bottom", "c3_top", "c3_bottom", "cal_en_b", "out_rst_b"]
 
 def scnet(d):
     floor = switches(d)
-    width, height = floor.trunks(set(PORTS) | set(LINKS), pins=set(PORTS), order=ORDER)
+    _, height = floor.trunks(set(PORTS) | set(LINKS), pins=set(PORTS), order=ORDER)
 
     # array left of the switches, joined through met4 links above them, sum on met4 throughout
     columns = len(ARRAY[0])
     array_width = columns * (PLATE + PLATE_SPACE) + 0.2 + len(LINKS) * 0.8 + 1.0
-    trunk_x, spans, array_top = array(d, -array_width, 0.0)
+    trunk_x, spans = array(d, -array_width, 0.0)
     for index, net in enumerate(LINKS):
         y = height + 1.0 + index * 1.0
         left, right = trunk_x[net], floor.trunk_x[net]
