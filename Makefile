@@ -112,6 +112,7 @@ unit:
 
 signoff: build
 	signoff run signoff/core.toml -j $(JOBS)
+	signoff run signoff/scnet.toml -j $(JOBS)
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 test: unit signoff
