@@ -67,17 +67,17 @@ cw_out_rst_b out_rst_b vss 3f
 
 * TOP-PLATE SWITCHES
 * The phi1 gates match the phi2 gates, so that the charge the phi1 gate leaves on a top plate
-* cancels what the phi2 gate takes from it. The NMOS is sized against the PMOS for the least net
-* charge on sum a cycle across the corners (clockgen bench, q_sum_fc), and the gates are as narrow
-* as phi2 settling at ss allows.
+* cancels what the phi2 gate takes from it. The lvt PMOS halves carry the gate at ss, 1.62 V, and
+* their threshold mismatch sets about half of the random charge that calibration cannot see, so
+* they are as narrow as phi2 settling at ss_cold allows.
 xn_c1_ref c1_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
-xp_c1_ref c1_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
+xp_c1_ref c1_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sum-side gate
 xn_c3_ref c3_top phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
-xp_c3_ref c3_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; matches the sum-side gate
-xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, the least net charge against the 12 um PMOS
-xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, 1.8 kOhm at ss, -40 C
-xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, the least net charge against the 12 um PMOS
-xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; 12 um, 1.8 kOhm at ss, -40 C
+xp_c3_ref c3_top phi1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches the sum-side gate
+xn_c1_sum c1_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, left at 6 um because at ss, 1.62 V it barely conducts
+xp_c1_sum c1_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 8 um, 2.7 kOhm at ss, -40 C, for 0.8 of the threshold-mismatch charge of 12 um
+xn_c3_sum c3_top phi2 sum vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; one finger, left at 6 um because at ss, 1.62 V it barely conducts
+xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 8 um, 2.7 kOhm at ss, -40 C, for 0.8 of the threshold-mismatch charge of 12 um
 
 * SUM-SIDE DUMMIES
 * Devices shorted on sum and switched on the opposite edge take back the share of each channel
@@ -86,19 +86,19 @@ xp_c3_sum c3_top phi2b sum vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=2 mult=2
 * dummies left -0.5 mV of filter-mode offset at ff_cold that calibration cannot see, and +0.11 mV
 * at ss_cold. At 0.4 of the switch the two ends are -0.25 and +0.24 mV.
 xn_c1_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38  ; 0.4 of xn_c1_sum, centres offset.unseen_mv over the corners
-xp_c1_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c1_sum
+xp_c1_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of xp_c1_sum
 xn_c3_dummy sum phi2b sum vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38  ; 0.4 of xn_c3_sum, centres offset.unseen_mv over the corners
-xp_c3_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; half of xp_c3_sum
+xp_c3_dummy sum phi2 sum vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of xp_c3_sum
 
 * BOTTOM-PLATE SWITCHES
 xn_c1_in c1_bottom phi1d vin vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries vin at 0.7 V
 xp_c1_in c1_bottom phi1db vin vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries vin from 0.9 to 1.1 V
 xn_c1_dump c1_bottom phi2d vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; helps at tt and ff
-xp_c1_dump c1_bottom phi2db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 1.0 kOhm at ss, -40 C, in series with C1 while integrating
+xp_c1_dump c1_bottom phi2db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 36 um, 0.67 kOhm at ss, -40 C, gives back part of the narrower sum-side gate's settling
 xn_c3_ref_bottom c3_bottom phi1d vref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as the C1 dump gate
 xp_c3_ref_bottom c3_bottom phi1db vref vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as the C1 dump gate
 xn_c3_out c3_bottom phi2d out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries out at 0.6 V
-xp_c3_out c3_bottom phi2db out vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; carries out from 0.9 to 1.2 V
+xp_c3_out c3_bottom phi2db out vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 36 um like the C1 dump gate, in series with C3 while integrating
 
 * CALIBRATION TIE
 * The search needs only gm R_tie of 0.35 or less, so the tie is kept narrow to leave little
