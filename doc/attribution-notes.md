@@ -16,8 +16,9 @@ seed 3 (build/probe, cg3.log against cg3_sumoff.log): the eight devices of the s
 by a factor of 1e6, and the other 86 MOSFETs kept exactly the same value.
 
 The sample numbering matches CI. `signoff sim signoff/cunis.toml offset --corner tt --samples N`
-runs sample k with `.option seed=k`, as the offset_mismatch row does, and sample 3 rerun by hand
-from that deck reads 0.770 mV after calibration, the CI's worst sample (build/attr_offset/s3_base).
+runs sample k with `.option seed=k`. Sample 3 rerun by hand from that deck reads 0.770 mV after
+calibration, the CI's worst sample, so the numbering is the one the offset_mismatch row uses
+(build/attr_offset/s3_base).
 
 Note that ngspice makes its draws in the order in which it expands the instances. The channel
 places ten sky130_fd_sc_hd__buf_2 ahead of the clock generator and the network, and the clock
@@ -40,7 +41,8 @@ Groups, each switched off alone in scratch copies:
 | core | the extracted cunis_core, measured as what remains with all the others (and the ten buffers) off |
 
 The jobs were run by hand with `SPICE_USERINIT_DIR` pointing at the signoff run's spice folder, and
-tools/measure.py read each offset.dat.
+tools/measure.py read each offset.dat. The scratch scripts that make the copies (edit_cells.py,
+make_jobs.py, run_job.sh) are in build/probe and are not part of the project.
 
 ## Results
 
@@ -117,6 +119,8 @@ Figures of the kept sizes, schematic network with the extracted core:
 | unseen_mv sigma predicted from it (-1.09 mV/fC) | 0.24 mV | 0.19 mV | as above |
 | offset.unseen_mv, tt, nominal | 0.154 mV | 0.210 mV | off_s12, off_c_tt |
 | offset.offset_signed_mv, tt, nominal | 0.339 mV | 0.396 mV | off_s12, off_c_tt |
+| offset.unseen_mv, ff_cold and ss_cold, nominal | -0.26 and +0.24 mV (CI) | +0.148 and +0.174 mV | off_c_corners |
+| offset.offset_signed_mv, ff_cold and ss_cold, nominal | 0.45 mV at ss_cold (CI) | 0.346 and 0.386 mV | off_c_corners |
 
 The cut is about a fifth of the spread. The rest of the PMOS part can't go without more conduction
 on the phi2 path, and the part from the clock generator is not in the network at all.
@@ -125,11 +129,12 @@ on the phi2 path, and the part from the clock generator is not in the network at
 
 - The new sizes were not run over the 20 offset samples, nor at ss_hot, ss_cold, ff_cold or fs_hot
   in the offset deck. The 20-sample sigma above is the aligned clock deck's prediction only.
-- The centring was not done. The nominal tt offset now reads +0.40 mV. Moving the NMOS sum dummies
-  from 3 to 4 um moved unseen_mv down by 0.42 mV at ff_cold and by 0.21 mV at ss_cold (doc/failures.md),
-  so a shift of about -0.3 mV at tt, which the mean of +0.31 mV needs, would take ff_cold
-  (-0.26 mV before) past the +/-0.45 mV line of offset_unseen. The systematic spread over the
-  corners has to shrink before the tt mean can be centred.
+- The centring was not done. With the new sizes unseen_mv reads +0.148, +0.174 and +0.210 mV at
+  ff_cold, ss_cold and tt, so its spread over these corners fell from 0.50 to 0.06 mV, but the
+  whole set sits about 0.2 mV high and the nominal tt offset reads +0.40 mV. Moving the NMOS sum
+  dummies from 3 to 4 um once moved unseen_mv down by 0.42 mV at ff_cold and by 0.21 mV at ss_cold
+  (doc/failures.md), so the next step is a run of the NMOS dummies between 2.4 and 3.4 um at all
+  five corners, then the 20 samples at tt. ss_hot and fs_hot were not run with the new sizes.
 - The clock generator's share (phi2b and phi1b edges against phi2 and phi1) was found at sample 3
   only. Its cut belongs in cunis_clockgen, for example larger matched devices in the phi2b and
   phi1b paths, and was not attempted here.
