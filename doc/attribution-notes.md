@@ -127,8 +127,8 @@ on the phi2 path, and the part from the clock generator is not in the network at
 
 ## Not done
 
-- The new sizes were not run over the 20 offset samples, nor at ss_hot, ss_cold, ff_cold or fs_hot
-  in the offset deck. The 20-sample sigma above is the aligned clock deck's prediction only.
+- The new sizes were not run over the 20 offset samples, and in the offset deck only at tt, ff_cold
+  and ss_cold. The 20-sample sigma above is the aligned clock deck's prediction only.
 - The centring was not done. With the new sizes unseen_mv reads +0.148, +0.174 and +0.210 mV at
   ff_cold, ss_cold and tt, so its spread over these corners fell from 0.50 to 0.06 mV, but the
   whole set sits about 0.2 mV high and the nominal tt offset reads +0.40 mV. Moving the NMOS sum
