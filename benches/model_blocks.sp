@@ -28,9 +28,11 @@ vhold5 hold5 0 {vdd}
 * SUMMING NODE
 * The network hangs on the held OTA with static phases, so that the AC current in vinput carries
 * every capacitance on sum: C1, C2 and C3, the tie, the dummies, the switch gates and the top
-* plates. Nothing on it conducts at DC with cal_en low.
-xnet vdd 0 net_in vref sum_hold out_hold phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db 0 0 cunis_scnet
+* plates. Nothing on it conducts at DC with cal_en low. With cal_en high, the tie alone carries the
+* DC current in vinput.
+xnet vdd 0 net_in vref sum_hold out_hold phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db net_cal 0 cunis_scnet
 vnet_in net_in 0 0.9
+vnet_cal net_cal 0 0
 vphi1 phi1 0 {vdd}
 vphi1b phi1b 0 0
 vphi1d phi1d 0 {vdd}
@@ -173,6 +175,18 @@ alter vphi2db dc=0
 ac lin 1 1meg 1meg
 let sum_cap_integrate = abs(imag(i(vinput))) / (2 * pi * 1e6)
 echo "sum_cap_integrate = $&sum_cap_integrate"
+
+* tie resistance, sum 1 mV either side of vref
+alter vnet_cal dc=$supply
+alter vinput dc=1m
+op
+let current = i(vinput)
+set tie_high = $&current
+alter vinput dc=-1m
+op
+let tie_ohm = 2m/(i(vinput) - $tie_high)
+echo "tie_ohm = $&tie_ohm"
+alter vnet_cal dc=0
 
 * output swing, driven as for the slew current
 alter rhold=1e12

@@ -1,71 +1,61 @@
-CUNIS model parameters: clock phases, switch charge, input pins and tie resistance
+CUNIS model parameters: clock phases, summing-node charge, input pins and output kick
 
-.param level=0.9 cal_on=0 tie_step=0
+.include ../spice/cunis_analog.spice
 
-* SUPPLY
+* The including deck sets sum_start, the reference plus the OTA's offset at code 32 from the block
+* bench, so that the island starts near its balance.
+.param level=0.9
+
+* SUPPLY, BIAS AND CLOCK
 vsupply vdd 0 {vdd}
-
-* CLOCK AND CALIBRATION ENABLE
-vclock clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+ibias 0 ibias 10u
+vclock clk_drive 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 rclock clk_drive clk 50
-vcal cal_drive 0 {vdd*cal_on}
-xbuf_cal_en cal_drive 0 0 vdd vdd cal_en sky130_fd_sc_hd__buf_2
 
-* FILTER NODES
-* The reference and the input have the fixture's source impedances. Sum and out are tied through
-* 100 Ohm to copies of the reference pin, as the OTA holds them, so that the charge the network
-* leaves on sum can be read from the tie current. Copies keep the ties' currents out of the
-* reference, which would otherwise carry the output's switching current.
-* The charge that the opening gates leave on sum depends on the tie. At ff_cold, 10 Ohm gave
-* 0.55 fC a cycle and 1 kOhm 0.16 fC, against 0.22 fC at 100 Ohm.
+* CHANNEL IN FILTER MODE AT CODE 32
+* The core closes the loop, so the switch edges see the summing node and the output as the
+* channel does. The pins have the fixture's source impedances and the fixture's load on vout.
 vref_source vref_drive 0 {level}
 rref vref_drive vref 50
-* The core's own DC current out of the reference, read by the block bench (vref_load, set by the
-* including deck), drops the pin by about 0.15 mV.
-iref_load vref 0 {vref_load}
-esum sum_copy 0 vref 0 1
-vsum_step sum_drive sum_copy {tie_step}
-rsum sum_drive sum 100
-eout out_drive 0 vref 0 1
-rout out_drive out 100
 vin_source vin_drive 0 {level}
 rin vin_drive vin 1k
 cin vin 0 2p
+vtrim5 trim5 0 {vdd}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vcal cal_en 0 0
 vreset out_rst 0 0
+vcomp_clk comp_clk 0 0
+xdut vdd 0 vin vref ibias clk vout trim5 trim4 trim3 trim2 trim1 trim0 cal_en out_rst comp_clk comp_out cunis_analog
+cload vout 0 1p
 
-xclock vdd 0 clk cal_en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db cunis_clockgen
-xnet vdd 0 vin vref sum out phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db cal_en out_rst cunis_scnet
+.ic v(vout)={level} v(xdut.sum)={sum_start}
+.save v(vdd) v(clk) v(xdut.phi2) v(xdut.phi2d) v(xdut.sum) v(vout) v(vref) v(vin)
 
-* WIRE-LOAD ESTIMATES
-* The same as in cunis_analog
-cw_phi1 phi1 0 10f
-cw_phi1b phi1b 0 10f
-cw_phi1d phi1d 0 10f
-cw_phi1db phi1db 0 10f
-cw_phi2 phi2 0 10f
-cw_phi2b phi2b 0 10f
-cw_phi2d phi2d 0 10f
-cw_phi2db phi2db 0 10f
-cw_sum sum 0 4f
-cw_vout out 0 15f
-cw_cal_en cal_en 0 12f
-
-.save v(vdd) v(clk) v(phi1) v(phi2) v(phi2d) v(sum) v(sum_drive) v(out) v(out_drive) v(vref) v(vin)
-
-* The charge left on sum is a small difference of large switch charges, so the tolerances are those
-* of the clock generator bench, which bring its numerical noise under 0.03 fC.
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
-.tran 10p 480n 0 20p
+* The island's charge is read from node voltages to about 0.01 fC, so the tolerances are those
+* of the clock generator bench. A 20 ps step limit took three times the CPU and moved the model's
+* offset by 0.0005 mV at ss_hot.
+.options klu reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.tran 10p 141n 0 200p
 
 .control
 run
 let half = v(vdd)[0]/2
 
-* ONE CYCLE
-* The clock falls at 300.5 ns and rises at 350.5 ns, and the integrating phase lies between.
-meas tran t_phi2_rise when v(phi2)=$&half rise=1 td=290n
-meas tran t_phi2d_rise when v(phi2d)=$&half rise=1 td=290n
-meas tran t_phi2_fall when v(phi2)=$&half fall=1 td=340n
+* PHASES
+* The clock rises at 20.5 and 120.5 ns and falls at 70.5 ns. Hold A is the clock-high half from
+* 20.5 ns, the integrating phase follows, and hold B starts at 120.5 ns. The 20 ns of phi2 from
+* the operating point settle the OTA. Holds one and two periods later gave the same charges to
+* 0.001 fC and the same kick and pin means to 0.0001 mV at tt.
+meas tran t_rise_a when v(clk)=$&half rise=1 td=10n
+meas tran t_fall_a when v(clk)=$&half fall=1 td=30n
+meas tran t_rise_b when v(clk)=$&half rise=1 td=110n
+meas tran t_phi2_rise when v(xdut.phi2)=$&half rise=1 td=60n
+meas tran t_phi2d_rise when v(xdut.phi2d)=$&half rise=1 td=60n
+meas tran t_phi2_fall when v(xdut.phi2)=$&half fall=1 td=110n
 let window = t_phi2_fall - t_phi2d_rise
 if t_phi2_rise > t_phi2d_rise
   let window = t_phi2_fall - t_phi2_rise
@@ -73,50 +63,51 @@ end
 let integrate_window_ns = window*1e9
 echo "integrate_window_ns = $&integrate_window_ns"
 
-* SUMMING-NODE CHARGE
-* q_cycle is one whole period from mid phase 1 to mid phase 1. q_hold is what the opening phi2
-* gates leave on sum through phase 1, which the closing gates take back at the next phase 2.
-let tie_current = (v(sum) - v(sum_drive))/100
-meas tran q_cycle integ tie_current from=375n to=475n
-meas tran q_hold integ tie_current from=345n to=400n
-let q_cycle_fc = q_cycle*1e15
-let q_hold_fc = q_hold*1e15
-echo "q_cycle_fc = $&q_cycle_fc"
-echo "q_hold_fc = $&q_hold_fc"
+* ISLAND IN EITHER HOLD
+* From 10 ns after the clock rises until it falls, sum is alone on C2 and its charge holds.
+let island = v(xdut.sum) - v(vout)
+let sum_error = v(xdut.sum) - v(vref)
+let out_error = v(vout) - v(vref)
+let from_a = t_rise_a + 10n
+let from_b = t_rise_b + 10n
+let to_b = t_rise_b + 20n
+meas tran island_a avg island from=$&from_a to=$&t_fall_a
+meas tran sum_a avg sum_error from=$&from_a to=$&t_fall_a
+meas tran island_b avg island from=$&from_b to=$&to_b
+meas tran sum_b avg sum_error from=$&from_b to=$&to_b
+let island_a_mv = island_a*1e3
+let sum_a_mv = sum_a*1e3
+let island_b_mv = island_b*1e3
+let sum_b_mv = sum_b*1e3
+echo "island_a_mv = $&island_a_mv"
+echo "sum_a_mv = $&sum_a_mv"
+echo "island_b_mv = $&island_b_mv"
+echo "sum_b_mv = $&sum_b_mv"
 
-* PINS THROUGH PHI1
-* Mean of vin - vref over the clock-high half, where the channel's output is read. The network's
-* kick on vin through the source's 1 kOhm leaves it away from what C1 samples.
-meas tran t_clk_rise when v(clk)=$&half rise=1 td=340n
-meas tran t_clk_fall when v(clk)=$&half fall=1 td=360n
+* END OF THE INTEGRATING PHASE
+* Settled, just before the clock's rise reaches the phase generator
+let end_from = t_rise_b - 3n
+let end_to = t_rise_b - 1n
+meas tran sum_end avg sum_error from=$&end_from to=$&end_to
+meas tran out_end avg out_error from=$&end_from to=$&end_to
+let sum_end_mv = sum_end*1e3
+let out_end_mv = out_end*1e3
+echo "sum_end_mv = $&sum_end_mv"
+echo "out_end_mv = $&out_end_mv"
+
+* PINS AND OUTPUT THROUGH HOLD A
+* The pins' mean over the clock-high half, where the channel's output is read, and the output's
+* mean there against its value as phi1 ends, which is what the model holds through phi1.
 let pins = v(vin) - v(vref)
-meas tran pin_mean avg pins from=$&t_clk_rise to=$&t_clk_fall
+meas tran pin_mean avg pins from=$&t_rise_a to=$&t_fall_a
+meas tran out_mean avg out_error from=$&t_rise_a to=$&t_fall_a
+let last_from = t_fall_a - 2n
+meas tran out_last avg out_error from=$&last_from to=$&t_fall_a
 let pin_window_mv = pin_mean*1e3
+let out_kick_mv = (out_mean - out_last)*1e3
 echo "pin_window_mv = $&pin_window_mv"
-
-* OUTPUT KICK
-* Charge that the network puts on out through the clock-high half, most of it from the opening
-* phi2d gates. The OTA takes it back within a few ns, but the kick is part of the output's mean.
-let out_tie = (v(out) - v(out_drive))/100
-meas tran q_out integ out_tie from=$&t_clk_rise to=$&t_clk_fall
-let q_out_fc = q_out*1e15
-echo "q_out_fc = $&q_out_fc"
-
-* TIE
-* Calibration mode with sum 1 mV off the reference either way. The tie's resistance is read
-* between the pins, so the series resistors drop out.
-alterparam cal_on=1
-alterparam tie_step=1m
-reset
-op
-let tie_high = (v(sum) - v(vref))/((v(sum_drive) - v(sum))/100)
-set tie_high = $&tie_high
-alterparam tie_step=-1m
-reset
-op
-let tie_low = (v(sum) - v(vref))/((v(sum_drive) - v(sum))/100)
-let tie_ohm = ($tie_high + tie_low)/2
-echo "tie_ohm = $&tie_ohm"
+echo "out_kick_mv = $&out_kick_mv"
+rusage time tranpoints accept rejected
 quit
 .endc
 

@@ -19,7 +19,7 @@ BLOCKS = {
     "offset_code32": 0.1e-3, "offset_code0": 0.1e-3 - 32 * 0.32e-3, "offset_code63": 0.1e-3 + 31 * 0.32e-3,
     "offset_cal": 0.1e-3 - 0.16e-3, "current_plus": -1.1e-6, "current_minus": 1.1e-6,
     "current_slew_plus": -50e-6, "current_slew_minus": 60e-6, "vref_current": 3e-6, "unit_cap": 0.333e-12,
-    "swing_low": 0.12, "swing_high": 1.55,
+    "swing_low": 0.12, "swing_high": 1.55, "tie_ohm": 230.0,
 }
 # The test network has 3 C1, 4 C2 and 2 C3 units. With 4 fF of analog wire load, these give 0.2 pF
 # on sum while integrating and 0.12 pF while holding.
@@ -33,8 +33,11 @@ def _sum_caps(units, blocks):
 
 
 BLOCKS = _sum_caps({"c1": 3, "c2": 4, "c3": 2}, BLOCKS)
-CLOCK = {"integrate_window_ns": 47.5, "q_cycle_fc": -0.3, "q_hold_fc": 0.8, "pin_window_mv": -0.01, "q_out_fc": 8.0,
-         "tie_ohm": 230.0}
+# The island holds -0.654 fC in hold A and -0.7872 fC in hold B (C2 of 1.332 pF, CP_HOLD of 0.12 pF).
+# At the end of phi2, C1, C3 and the top plates take 1.079 pF x 0.12 mV + 0.666 pF x -0.18 mV =
+# 0.0096 fC and leave -0.22536 fC on sum, so QCYCLE is -0.1236 fC and QHOLD -0.56184 fC.
+CLOCK = {"integrate_window_ns": 47.5, "island_a_mv": -0.5, "sum_a_mv": 0.1, "island_b_mv": -0.6, "sum_b_mv": 0.1,
+         "sum_end_mv": 0.12, "out_end_mv": 0.3, "pin_window_mv": -0.01, "out_kick_mv": 0.08}
 
 
 def _parameters(blocks=None, clock=None):
@@ -105,8 +108,8 @@ def test_parameters_known_answer():
     assert parameters["COUT"] == pytest.approx(1e-12 + 0.333e-12 + 16e-15)
     assert (parameters["VOUT_MIN"], parameters["VOUT_MAX"]) == (0.12, 1.55)
     assert parameters["NONOVERLAP"] == pytest.approx(2.5)
-    assert parameters["QCYCLE"] == pytest.approx(-0.3e-15)
-    assert parameters["QHOLD"] == pytest.approx(0.8e-15)
+    assert parameters["QCYCLE"] == pytest.approx(-0.1236e-15, rel=1e-6)
+    assert parameters["QHOLD"] == pytest.approx(-0.56184e-15, rel=1e-6)
     assert parameters["RTIE"] == pytest.approx(230.0)
 
 
@@ -118,7 +121,7 @@ def test_parameters_known_answer():
     ({"sum_cap_integrate": 9 * 0.333e-12 - 10e-15}, {}),
     ({}, {"integrate_window_ns": 52.5}),
     ({}, {"integrate_window_ns": -1.0}),
-    ({}, {"tie_ohm": -230.0}),
+    ({"tie_ohm": -230.0}, {}),
 ])
 def test_impossible_block_figures_fail(blocks, clock):
     with pytest.raises(BenchError):
@@ -142,9 +145,11 @@ def test_clock_lines_missing_or_garbled_fail():
     text = "".join(f"{name} = {value}\n" for name, value in CLOCK.items())
     assert model_bench.read_echoes(text, model_bench.CLOCK_FIGURES) == CLOCK
     with pytest.raises(BenchError):
-        model_bench.read_echoes(text.replace("tie_ohm = 230.0\n", "tie_ohm = \n"), model_bench.CLOCK_FIGURES)
+        model_bench.read_echoes(text.replace("out_kick_mv = 0.08\n", "out_kick_mv = \n"), model_bench.CLOCK_FIGURES)
     with pytest.raises(BenchError):
-        model_bench.read_echoes(text.replace("q_hold_fc = 0.8", "q_hold_fc = 0.8f"), model_bench.CLOCK_FIGURES)
+        model_bench.read_echoes(text.replace("sum_end_mv = 0.12", "sum_end_mv = 0.12m"), model_bench.CLOCK_FIGURES)
+    with pytest.raises(BenchError):
+        model_bench.read_echoes(text.replace("island_b_mv", "island_c_mv"), model_bench.CLOCK_FIGURES)
 
 
 def test_transfer_lines_missing_or_garbled_fail():
@@ -260,12 +265,26 @@ def test_model_offset_adds_the_kick_at_the_output():
     assert model_bench.model_offset(text, 0.0, -0.6) == pytest.approx(-0.2)
 
 
-def test_output_kick_known_answer():
-    # 30 fC taken back at 1 mS times 5 / 5.2 leaves 31.2 mV ns, 0.624 mV over 50 ns
-    parameters = {"C2": 5e-12, "CP_HOLD": 0.2e-12, "GM": 1e-3}
-    assert model_bench.output_kick_mv(parameters, 30.0) == pytest.approx(0.624)
-    assert model_bench.output_kick_mv(parameters, -30.0) == pytest.approx(-0.624)
-    assert model_bench.output_kick_mv(dict(parameters, GM=2e-3), 30.0) == pytest.approx(0.312)
+def _charges(**changes):
+    clock = dict(dict.fromkeys(model_bench.CLOCK_FIGURES, 0.0), **changes)
+    charges = model_bench.island_charges(clock, 1e-12, 5e-12, 0.5e-12, 0.3e-12, 0.2e-12)
+    return tuple(charge * 1e15 for charge in charges)
+
+
+def test_island_charge_gained_between_holds():
+    # 0.1 fC more on C2 in hold B than in hold A, with sum and out at vref as phi2 ends
+    assert _charges(island_b_mv=0.02) == pytest.approx((0.1, 0.1))
+    assert _charges(island_a_mv=0.02) == pytest.approx((-0.1, 0.0))
+    assert _charges(island_a_mv=0.02, island_b_mv=0.02) == pytest.approx((0.0, 0.1))
+
+
+def test_island_charge_leaving_with_the_top_plates():
+    # sum 1 mV above vref as phi2 ends: C1 and the 0.1 pF of top plates take 1.1 fC and C3 0.5 fC,
+    # and sum keeps C2 + CP_HOLD times 1 mV
+    assert _charges(sum_end_mv=1.0) == pytest.approx((1.6, -5.2))
+    assert _charges(sum_end_mv=-1.0) == pytest.approx((-1.6, 5.2))
+    # out 1 mV above vref: C3 and C2 see -1 mV
+    assert _charges(out_end_mv=1.0) == pytest.approx((-0.5, 5.0))
 
 
 def test_model_offset_output_missing_fails():

@@ -27,8 +27,9 @@ TRANSFER_POINTS = 4
 BLOCK_FIGURES = ("offset_code32", "offset_code0",
                  "offset_code63", "offset_cal", "current_plus", "current_minus", "current_slew_plus",
                  "current_slew_minus", "vref_current", "sum_cap_hold", "sum_cap_integrate", "unit_cap",
-                 "swing_low", "swing_high")
-CLOCK_FIGURES = ("integrate_window_ns", "q_cycle_fc", "q_hold_fc", "pin_window_mv", "q_out_fc", "tie_ohm")
+                 "swing_low", "swing_high", "tie_ohm")
+CLOCK_FIGURES = ("integrate_window_ns", "island_a_mv", "sum_a_mv", "island_b_mv", "sum_b_mv", "sum_end_mv",
+                 "out_end_mv", "pin_window_mv", "out_kick_mv")
 OFFSET_SKIP = 4  # periods of the filter-mode run left out at its start
 OFFSET_READINGS = 12
 
@@ -205,6 +206,23 @@ def ota_transfer(points, offset):
     return {"GAIN": -1.0 / linear, "BOW2": -square, "BOW3": -cube}
 
 
+def island_charges(clock, c1, c2, c3, cp_integrate, cp_hold):
+    """QCYCLE and QHOLD in C from the island's voltages in the loop, as the model books them.
+
+    In a hold the island is sum alone, with C2 (sum_X - out_X in island_X_mv) and CP_HOLD (sum_X
+    - vref) against vref. The model takes C1, C3 and the top plates off at the sum_end and out_end
+    of the integrating phase, then adds QHOLD, and adds QCYCLE - QHOLD as the next one starts, so
+    holds A and B on either side of it give both charges.
+    """
+    def hold(name):
+        return (c2 * clock[f"island_{name}_mv"] + cp_hold * clock[f"sum_{name}_mv"]) * 1e-3
+
+    error, out = clock["sum_end_mv"] * 1e-3, clock["out_end_mv"] * 1e-3
+    leaving = (c1 + cp_integrate - cp_hold) * error + c3 * (error - out)
+    staying = c2 * (error - out) + cp_hold * error
+    return hold("b") - hold("a") + leaving, hold("b") - staying
+
+
 def model_parameters(blocks, transfer, capacitors, clock, analog_sum):
     """Model parameters from the block and clock benches, in SI units."""
     unit = blocks["unit_cap"]
@@ -224,8 +242,9 @@ def model_parameters(blocks, transfer, capacitors, clock, analog_sum):
     nonoverlap = HALF_PERIOD_NS - clock["integrate_window_ns"]
     if not 0 < nonoverlap < HALF_PERIOD_NS:
         raise BenchError(f"integrating window of {clock['integrate_window_ns']:.4g} ns in a {HALF_PERIOD_NS:g} ns half period")
-    if not clock["tie_ohm"] > 0:
-        raise BenchError(f"tie resistance of {clock['tie_ohm']:.4g} Ohm")
+    if not blocks["tie_ohm"] > 0:
+        raise BenchError(f"tie resistance of {blocks['tie_ohm']:.4g} Ohm")
+    q_cycle, q_hold = island_charges(clock, c1, c2, c3, cp_integrate, cp_hold)
     return {
         "C1": c1,
         "C2": c2,
@@ -241,9 +260,9 @@ def model_parameters(blocks, transfer, capacitors, clock, analog_sum):
         "PRETRIM": blocks["offset_code32"],
         "STEP": (blocks["offset_code63"] - blocks["offset_code0"]) / 63.0,
         "CAL_UNIT": blocks["offset_cal"] - blocks["offset_code32"],
-        "QCYCLE": clock["q_cycle_fc"] * 1e-15,
-        "QHOLD": clock["q_hold_fc"] * 1e-15,
-        "RTIE": clock["tie_ohm"],
+        "QCYCLE": q_cycle,
+        "QHOLD": q_hold,
+        "RTIE": blocks["tie_ohm"],
         "NONOVERLAP": nonoverlap,
     }
 
@@ -291,22 +310,12 @@ def model_gain(text):
     return read_echoes(text, [r"model\.gain"])[r"model\.gain"]
 
 
-def output_kick_mv(parameters, q_out_fc):
-    """Mean of the output's kick over a phi1 half, in mV at the output.
-
-    The OTA takes a charge on out back at the rate gm times the feedback factor C2 / (C2 + CP_HOLD)
-    whatever the load, so the kick's area is that charge over gm times the factor.
-    """
-    feedback = parameters["C2"] / (parameters["C2"] + parameters["CP_HOLD"])
-    return q_out_fc * 1e-15 / (parameters["GM"] * feedback) / (HALF_PERIOD_NS * 1e-9) * 1e3
-
-
 def model_offset(text, pin_window_mv, kick_mv):
     """The model's offset at the input pins in mV, read as pin_offset reads the channel.
 
-    The model's output is the settled one of each phase, so the output's kick through phi1
-    (kick_mv) is added to it. The model's vin sits at vref, and what C1 samples of the pins is in
-    QCYCLE. The pins' own mean through phi1 (pin_window_mv, from the clock bench) differs from that
+    The model's output is the settled one of each phase, so the output's mean through phi1 less
+    its value as phi1 ends (kick_mv, at the output) is added to it. The model's vin sits at vref,
+    and what C1 samples of the pins is in QCYCLE. The pins' own mean through phi1 (pin_window_mv, from the clock bench) differs from that
     sample by the network's kick on vin, and the reading subtracts it as it does on the channel.
     """
     values = read_echoes(text, [r"model\.vout_phi1", r"model\.vref"])
@@ -360,14 +369,13 @@ def main(argv=None):
         (folder / "buffer.spice").write_text(kit_subckt(BUFFER))
         if not 0 <= blocks["vref_current"] < 1e-3:
             raise BenchError(f"the core draws {blocks['vref_current']:.4g} A from vref")
-        write_deck(folder / "clock.sp", (ROOT / "benches/model_clock.sp").read_text(), header, netlist,
-                   f".param vref_load={blocks['vref_current']:.6g}\n.include {folder / 'buffer.spice'}\n")
+        write_deck(folder / "clock.sp", inline(ROOT / "benches/model_clock.sp"), header, netlist,
+                   f".param sum_start={VREF + blocks['offset_code32']:.6g}\n.include {folder / 'buffer.spice'}\n")
         clock = read_echoes(run_ngspice(folder / "clock.sp", folder), CLOCK_FIGURES)
         parameters = model_parameters(blocks, transfer, capacitors, clock, analog_sum)
         model_text = run_model(parameters, folder)
         model = model_gain(model_text)
-        kick = output_kick_mv(parameters, clock["q_out_fc"])
-        offset = model_offset(model_text, clock["pin_window_mv"], kick)
+        offset = model_offset(model_text, clock["pin_window_mv"], clock["out_kick_mv"])
 
         figures = {}
         if not arguments.skip_channel:
@@ -402,17 +410,16 @@ def main(argv=None):
         "q_cycle_fc": parameters["QCYCLE"] * 1e15,
         "q_hold_fc": parameters["QHOLD"] * 1e15,
         "pin_window_mv": clock["pin_window_mv"],
-        "q_out_fc": clock["q_out_fc"],
-        "out_kick_mv": kick,
+        "out_kick_mv": clock["out_kick_mv"],
         "vref_current_ua": blocks["vref_current"] * 1e6,
     })
     core = "extracted" if core_is_flat(Path(netlist).read_text()) else "schematic"
     print(f"# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors' ({core} core,"
           " schematic network, clock generator and comparator)")
-    print(f"# the ota and trim figures are simulated on the {core} core and referred to the OTA input; the summing-node"
-          f" and swing figures on the {core} core with the schematic network")
-    print("# the clock, charge, pin and tie figures are simulated on the schematic clock generator and network, with"
-          f" the {core} core's vref current")
+    print(f"# the ota and trim figures are simulated on the {core} core and referred to the OTA input; the summing-node,"
+          f" swing and tie figures on the {core} core with the schematic network")
+    print(f"# the clock, charge, pin and kick figures are simulated on the channel in filter mode at code 32 ({core} core,"
+          " schematic network, clock generator and comparator)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (folder / "parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
