@@ -9,7 +9,7 @@ CUNIS model parameters: clock phases, summing-node charge, input pins and output
 * SUPPLY, BIAS AND CLOCK
 vsupply vdd 0 {vdd}
 ibias 0 ibias 10u
-vclock clk_drive 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vclock clk_drive 0 pulse({vdd} 0 20n 1n 1n 49n 100n)
 rclock clk_drive clk 50
 
 * CHANNEL IN FILTER MODE AT CODE 32
@@ -37,25 +37,25 @@ cload vout 0 1p
 
 * The island's charge is read from node voltages to about 0.01 fC, so the tolerances are those
 * of the clock generator bench. A 20 ps step limit took three times the CPU and moved the model's
-* offset by 0.0005 mV at ss_hot.
+* offset by 0.001 mV at ss_hot.
 .options klu reltol=1e-4 abstol=1e-13 chgtol=1e-16
-.tran 10p 141n 0 200p
+.tran 10p 121n 0 1n
 
 .control
 run
 let half = v(vdd)[0]/2
 
 * PHASES
-* The clock rises at 20.5 and 120.5 ns and falls at 70.5 ns. Hold A is the clock-high half from
-* 20.5 ns, the integrating phase follows, and hold B starts at 120.5 ns. The 20 ns of phi2 from
-* the operating point settle the OTA. Holds one and two periods later gave the same charges to
-* 0.001 fC and the same kick and pin means to 0.0001 mV at tt.
-meas tran t_rise_a when v(clk)=$&half rise=1 td=10n
-meas tran t_fall_a when v(clk)=$&half fall=1 td=30n
-meas tran t_rise_b when v(clk)=$&half rise=1 td=110n
-meas tran t_phi2_rise when v(xdut.phi2)=$&half rise=1 td=60n
-meas tran t_phi2d_rise when v(xdut.phi2d)=$&half rise=1 td=60n
-meas tran t_phi2_fall when v(xdut.phi2)=$&half fall=1 td=110n
+* The run starts in phi1 and the clock falls at 20.5 ns and rises at 70.5 ns. Hold A is the
+* island as the operating point leaves it, the integrating phase lies between the edges, and
+* hold B is the clock-high half from 70.5 ns. The island's charge holds whatever the OTA does, and
+* a hold one period later gave the same charges within 0.001 fC at ss_hot.
+meas tran t_fall_a when v(clk)=$&half fall=1 td=10n
+meas tran t_rise_b when v(clk)=$&half rise=1 td=60n
+meas tran t_fall_b when v(clk)=$&half fall=1 td=100n
+meas tran t_phi2_rise when v(xdut.phi2)=$&half rise=1 td=10n
+meas tran t_phi2d_rise when v(xdut.phi2d)=$&half rise=1 td=10n
+meas tran t_phi2_fall when v(xdut.phi2)=$&half fall=1 td=60n
 let window = t_phi2_fall - t_phi2d_rise
 if t_phi2_rise > t_phi2d_rise
   let window = t_phi2_fall - t_phi2_rise
@@ -64,15 +64,16 @@ let integrate_window_ns = window*1e9
 echo "integrate_window_ns = $&integrate_window_ns"
 
 * ISLAND IN EITHER HOLD
-* From 10 ns after the clock rises until it falls, sum is alone on C2 and its charge holds.
+* Through phi1, sum is alone on C2 and its charge holds, from the start and from 10 ns after the
+* clock rises.
 let island = v(xdut.sum) - v(vout)
 let sum_error = v(xdut.sum) - v(vref)
 let out_error = v(vout) - v(vref)
-let from_a = t_rise_a + 10n
+let to_a = t_fall_a - 1n
 let from_b = t_rise_b + 10n
-let to_b = t_rise_b + 20n
-meas tran island_a avg island from=$&from_a to=$&t_fall_a
-meas tran sum_a avg sum_error from=$&from_a to=$&t_fall_a
+let to_b = t_fall_b - 1n
+meas tran island_a avg island from=5n to=$&to_a
+meas tran sum_a avg sum_error from=5n to=$&to_a
 meas tran island_b avg island from=$&from_b to=$&to_b
 meas tran sum_b avg sum_error from=$&from_b to=$&to_b
 let island_a_mv = island_a*1e3
@@ -95,14 +96,14 @@ let out_end_mv = out_end*1e3
 echo "sum_end_mv = $&sum_end_mv"
 echo "out_end_mv = $&out_end_mv"
 
-* PINS AND OUTPUT THROUGH HOLD A
+* PINS AND OUTPUT THROUGH HOLD B
 * The pins' mean over the clock-high half, where the channel's output is read, and the output's
 * mean there against its value as phi1 ends, which is what the model holds through phi1.
 let pins = v(vin) - v(vref)
-meas tran pin_mean avg pins from=$&t_rise_a to=$&t_fall_a
-meas tran out_mean avg out_error from=$&t_rise_a to=$&t_fall_a
-let last_from = t_fall_a - 2n
-meas tran out_last avg out_error from=$&last_from to=$&t_fall_a
+meas tran pin_mean avg pins from=$&t_rise_b to=$&t_fall_b
+meas tran out_mean avg out_error from=$&t_rise_b to=$&t_fall_b
+let last_from = t_fall_b - 2n
+meas tran out_last avg out_error from=$&last_from to=$&t_fall_b
 let pin_window_mv = pin_mean*1e3
 let out_kick_mv = (out_mean - out_last)*1e3
 echo "pin_window_mv = $&pin_window_mv"
