@@ -200,6 +200,7 @@ alter vinput dc=$&drive
 op
 let swing = v(out_hold)
 echo "swing_high = $&swing"
+rusage time
 quit
 .endc
 
