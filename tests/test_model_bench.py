@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -377,3 +378,19 @@ def test_inner_nodes_follow_a_flat_core():
     assert model_bench.core_is_flat(flat) and not model_bench.core_is_flat(hierarchical)
     with pytest.raises(BenchError):
         model_bench.core_node_names(deck, flat.replace(".ends\n", ""))
+
+
+# NETWORK PROBES
+# The network will be simulated from its layout, which labels only these inner nets.
+NETWORK_LABELS = {"c1_top", "c1_bottom", "c3_top", "c3_bottom"}
+
+
+def _network_probes(deck):
+    return {name.lower() for name in re.findall(r"\bxnet\.(\w+)", deck, re.IGNORECASE)}
+
+
+def test_model_decks_probe_only_labelled_network_nets():
+    decks = [(model_bench.ROOT / "benches" / name).read_text() for name in ("model_blocks.sp", "model_clock.sp", "model_offset.sp")]
+    assert all(_network_probes(deck) <= NETWORK_LABELS for deck in decks)
+    assert _network_probes(".save v(xdut.xnet.c1_top) v(xnet.c3_bottom)\n") == {"c1_top", "c3_bottom"}
+    assert _network_probes("meas tran q avg v(xdut.xnet.cal_en_b)\n") == {"cal_en_b"}

@@ -207,12 +207,12 @@ def ota_transfer(points, offset):
 
 
 def island_charges(clock, c1, c2, c3, cp_integrate, cp_hold):
-    """QCYCLE and QHOLD in C from the island's voltages in the loop, as the model books them.
+    """QCYCLE and QHOLD in C from the island's voltages in the loop, booked as the model books them.
 
-    In a hold the island is sum alone, with C2 (sum_X - out_X in island_X_mv) and CP_HOLD (sum_X
-    - vref) against vref. The model takes C1, C3 and the top plates off at the sum_end and out_end
-    of the integrating phase, then adds QHOLD, and adds QCYCLE - QHOLD as the next one starts, so
-    holds A and B on either side of it give both charges.
+    Through phi1 the island is sum alone, holding C2 times island_X_mv (sum - out) and CP_HOLD
+    times sum_X_mv (sum - vref) in hold X. As phi2 opens, the model takes C1, C3 and the top plates
+    off at sum_end_mv and out_end_mv and adds QHOLD, and as phi2 closes it adds QCYCLE - QHOLD, so
+    holds A and B on either side of one integrating phase give both charges.
     """
     def hold(name):
         return (c2 * clock[f"island_{name}_mv"] + cp_hold * clock[f"sum_{name}_mv"]) * 1e-3
@@ -315,8 +315,9 @@ def model_offset(text, pin_window_mv, kick_mv):
 
     The model's output is the settled one of each phase, so the output's mean through phi1 less
     its value as phi1 ends (kick_mv, at the output) is added to it. The model's vin sits at vref,
-    and what C1 samples of the pins is in QCYCLE. The pins' own mean through phi1 (pin_window_mv, from the clock bench) differs from that
-    sample by the network's kick on vin, and the reading subtracts it as it does on the channel.
+    and what C1 samples of the pins is in QCYCLE. The pins' own mean through phi1 (pin_window_mv,
+    from the clock bench) differs from that sample by the network's kick on vin, and the reading
+    subtracts it as it does on the channel.
     """
     values = read_echoes(text, [r"model\.vout_phi1", r"model\.vref"])
     output_mv = (values[r"model\.vout_phi1"] - values[r"model\.vref"]) * 1e3 + kick_mv
