@@ -134,16 +134,24 @@ let input = v(sum_servo) - v(vref)
 echo "offset_cal = $&input"
 
 * transconductance and output current about the held balance
+* The network's tie is closed for these two, so that the DC current in vinput gives its
+* resistance without operating points of its own. It carries none of the OTA's output current.
+alter vnet_cal dc=$supply
 let drive = $offset + 1m
 alter vinput dc=$&drive
 op
 let current = i(vhold)
 echo "current_plus = $&current"
+let current = i(vinput)
+set tie_high = $&current
 let drive = $offset - 1m
 alter vinput dc=$&drive
 op
 let current = i(vhold)
 echo "current_minus = $&current"
+let tie_ohm = 2m/(i(vinput) - $tie_high)
+echo "tie_ohm = $&tie_ohm"
+alter vnet_cal dc=0
 let drive = $offset + 50m
 alter vinput dc=$&drive
 op
@@ -175,18 +183,6 @@ alter vphi2db dc=0
 ac lin 1 1meg 1meg
 let sum_cap_integrate = abs(imag(i(vinput))) / (2 * pi * 1e6)
 echo "sum_cap_integrate = $&sum_cap_integrate"
-
-* tie resistance, sum 1 mV either side of vref
-alter vnet_cal dc=$supply
-alter vinput dc=1m
-op
-let current = i(vinput)
-set tie_high = $&current
-alter vinput dc=-1m
-op
-let tie_ohm = 2m/(i(vinput) - $tie_high)
-echo "tie_ohm = $&tie_ohm"
-alter vnet_cal dc=0
 
 * output swing, driven as for the slew current
 alter rhold=1e12
