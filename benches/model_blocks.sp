@@ -28,9 +28,11 @@ vhold5 hold5 0 {vdd}
 * SUMMING NODE
 * The network hangs on the held OTA with static phases, so that the AC current in vinput carries
 * every capacitance on sum: C1, C2 and C3, the tie, the dummies, the switch gates and the top
-* plates. Nothing on it conducts at DC with cal_en low.
-xnet vdd 0 net_in vref sum_hold out_hold phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db 0 0 cunis_scnet
+* plates. Nothing on it conducts at DC with cal_en low. With cal_en high, the tie alone carries the
+* DC current in vinput.
+xnet vdd 0 net_in vref sum_hold out_hold phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db net_cal 0 cunis_scnet
 vnet_in net_in 0 0.9
+vnet_cal net_cal 0 0
 vphi1 phi1 0 {vdd}
 vphi1b phi1b 0 0
 vphi1d phi1d 0 {vdd}
@@ -132,16 +134,24 @@ let input = v(sum_servo) - v(vref)
 echo "offset_cal = $&input"
 
 * transconductance and output current about the held balance
+* The network's tie is closed for these two, so that the DC current in vinput gives its
+* resistance without operating points of its own. It carries none of the OTA's output current.
+alter vnet_cal dc=$supply
 let drive = $offset + 1m
 alter vinput dc=$&drive
 op
 let current = i(vhold)
 echo "current_plus = $&current"
+let current = i(vinput)
+set tie_high = $&current
 let drive = $offset - 1m
 alter vinput dc=$&drive
 op
 let current = i(vhold)
 echo "current_minus = $&current"
+let tie_ohm = 2m/(i(vinput) - $tie_high)
+echo "tie_ohm = $&tie_ohm"
+alter vnet_cal dc=0
 let drive = $offset + 50m
 alter vinput dc=$&drive
 op
@@ -186,6 +196,7 @@ alter vinput dc=$&drive
 op
 let swing = v(out_hold)
 echo "swing_high = $&swing"
+rusage time
 quit
 .endc
 
