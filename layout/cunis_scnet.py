@@ -8,13 +8,14 @@ from draw import Drawing, Floor, stack
 # w and l in um a finger, and the finger count, which is the schematic's m.
 SIZES = {
     "n_ref": (6, 0.15, 1),          # xn_c1_ref, xn_c3_ref
-    "p_ref": (6, 0.35, 2),          # xp_c1_ref, xp_c3_ref
+    "p_ref": (4, 0.35, 2),          # xp_c1_ref, xp_c3_ref
     "n_sum": (6, 0.15, 1),          # xn_c1_sum, xn_c3_sum
-    "p_sum": (6, 0.35, 2),          # xp_c1_sum, xp_c3_sum
+    "p_sum": (4, 0.35, 2),          # xp_c1_sum, xp_c3_sum
     "n_dummy": (2.4, 0.15, 1),      # xn_c1_dummy, xn_c3_dummy
-    "p_dummy": (3, 0.35, 2),        # xp_c1_dummy, xp_c3_dummy
+    "p_dummy": (2, 0.35, 2),        # xp_c1_dummy, xp_c3_dummy
     "n_bottom": (6, 0.15, 1),       # xn_c1_in, xn_c1_dump, xn_c3_ref_bottom, xn_c3_out
-    "p_bottom": (6, 0.35, 4),       # xp_c1_in, xp_c1_dump, xp_c3_ref_bottom, xp_c3_out
+    "p_bottom": (6, 0.35, 4),       # xp_c1_in, xp_c3_ref_bottom
+    "p_series": (6, 0.35, 6),       # xp_c1_dump, xp_c3_out
     "n_tie": (6, 0.15, 3),
     "p_tie": (6, 0.35, 18),
     "n_reset": (6, 0.15, 6),
@@ -188,9 +189,9 @@ def switches(d):
                            group("n_bottom", "c3_bottom", "phi2d", "out"),
                            group("n_reset", "out", "out_rst", "vref")], "vss")
     floor.row("pfet_lvt", [group("p_bottom", "c1_bottom", "phi1db", "vin"),
-                           group("p_bottom", "c1_bottom", "phi2db", "vref"),
+                           group("p_series", "c1_bottom", "phi2db", "vref"),
                            group("p_bottom", "c3_bottom", "phi1db", "vref"),
-                           group("p_bottom", "c3_bottom", "phi2db", "out")], "vdd")
+                           group("p_series", "c3_bottom", "phi2db", "out")], "vdd")
     floor.row("pfet_lvt", [group("p_reset", "out", "out_rst_b", "vref"), group("p_tie", "sum", "cal_en_b", "vref")], "vdd")
 
     # TOP-PLATE AND SUM-SIDE GATES
