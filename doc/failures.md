@@ -189,3 +189,71 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   -0.004 to +0.068 mV at four corners (runs final_CORNER, extracted core). ff_cold still misses
   the 0.1 mV row by 0.032 mV, because the charge that the opening gates leave on sum depends on
   the island's impedance during the edges, which the 100 Ohm ties of the clock deck do not carry.
+
+## Summing-node charge and the drawn network
+
+- **The 0.4 NMOS dummy cut centred the wrong figure.** The NMOS dummies on sum were cut to 2.4 um
+  to centre offset.unseen_mv at the five nominal corners (-0.25 to +0.24 mV), but the rows judge
+  the offset after calibration. In the clean-clone CI of 7e74127, 18 of the 20 samples at tt read
+  positive, with a mean of +0.31 mV and a worst of 0.77 mV, and ss_cold rose from 0.33 to 0.45 mV.
+  The project row offset_centre now holds the mean of the signed offset over the mismatch run, and
+  the dummies are sized on the extracted network against it (below).
+- **What carries the unseen charge over the mismatch run.** The kit's MOSFETs use mult only in
+  their mismatch terms (AGAUSS(0,1,1)/sqrt(l w mult)), so a scratch copy of a run's netlist with
+  mult = 1e12 on one group removes that group's threshold mismatch while every other device keeps
+  its own draw (checked with `show all : delvto` at seed 3: the group's eight devices fell by 1e6,
+  the other 86 MOSFETs kept their values). Samples 3, 4 and 14 at tt were rerun with one group off
+  at a time (extracted core, schematic network, runs attr_offset and off_s12). The nominal run
+  reads 0.154 mV, so their random parts are 0.555, 0.364 and 0.356 mV.
+
+  | Group off | Sample 3 | Sample 4 | Sample 14 |
+  |---|---|---|---|
+  | none | 0.709 | 0.518 | 0.510 |
+  | sum-side gates and sum dummies | -0.212 | -0.017 | -0.138 |
+  | ref-side top-plate gates | -0.096 | -0.197 | +0.021 |
+  | clock generator | -0.274 | not run | not run |
+  | bottom-plate gates, tie, output reset | +0.006 | not run | not run |
+  | comparator | 0.000 | not run | not run |
+  | all but the core | -0.582 | not run | not run |
+
+  The groups add up (-0.576 against -0.582 mV all off together), and the core carries 0.03 mV. The
+  four top-plate gates carry about half of the random part, as R39 estimated from the lvt PMOS
+  threshold slope. The other half is the clock generator's, which R39 did not count. In sample 3 it
+  goes with the rising edges of phi2b (+0.133 fC) and phi1b (+0.069 fC), where the lvt PMOS halves
+  open skewed against their NMOS halves (run attr_proxy).
+- **The clock generator bench gives the network other draws than the channel.** ngspice draws in
+  the order in which it expands instances, and the channel has ten kit buffers ahead of the network
+  where the bench has one, so no network MOSFET got the offset deck's draw at seed 3. A scratch copy
+  with nine unused buffers ahead gives identical draws, and its q_sum_fc tracks unseen_mv over
+  samples 1 to 4 and 14 with a correlation of -0.96 and a slope of -1.09 mV/fC. The committed bench
+  is therefore a nominal-corner bench only.
+- **An NMOS-led top-plate gate can't settle at ss.** At ss_cold and 1.62 V the 6 um lvt NMOS alone
+  reads 26.9 kOhm at 0.9 V against 1.95 kOhm for the 12 um PMOS (run sw_probe), so the NMOS can't
+  take over the conduction as R39 proposed. Halving the four top-plate PMOS to 6 um gave 48.4 ns of
+  settling at ss_cold (run settle_p6_ss_cold). An 8 um sum-side PMOS against a 4 um ref-side PMOS
+  settled in 41.2 ns but read 3.12 mV of unseen offset at tt (run off_b_tt), because unequal phi1 and
+  phi2 gates no longer cancel their charge on the top plates. The kept cut takes all four top-plate
+  PMOS to 8 um and the PMOS dummies to 4 um, and widens the dump and out PMOS to 36 um, whose charge
+  goes to a floating bottom plate and never to sum. It settles in 41.2 ns at ss_cold and 35.3 ns at
+  ss_hot, keeps 74.0 to 84.4 degrees (61.8 degrees in phi1 at ff_cold), and cuts the predicted spread
+  of unseen_mv by about a fifth, from 0.24 to 0.19 mV sigma (aligned clock deck over 20 samples,
+  runs cand_c_proxy, settle_c_ss_cold, settle_c_ss_hot, loop_c, schematic network).
+- **Extraction moved the unseen charge negative.** With the sizes of 7e74127 the drawn network read
+  offset.unseen_mv of -0.139 mV at tt and -0.736 mV at ff_cold, against +0.154 and -0.26 mV on the
+  schematic with estimated loads, and the offset after calibration -0.54 mV at ff_cold (run
+  ext0_offset, core and network extracted). Sum carries 125 fF of wiring in the drawn network
+  against the 9 fF estimated, 50 fF of it to out and 22 fF to vref through the tie.
+
+## Model
+
+- **The model's summing-node charge came from a tied network (+0.166 mV at ff_cold).** The model
+  bench read the charge a cycle from the clock generator and the network alone, with sum and out
+  tied to the reference through 100 Ohm. The share of an opening gate's charge that stays on sum
+  depends on the impedance on each side during the edge, and a tie to a stiff source is not the
+  summing node of the channel, which a sub-nanosecond edge sees through its capacitors alone. The
+  clock deck now simulates cunis_analog in filter mode at code 32 with the core closing the loop,
+  and books the charges from node voltages in two phi1 holds around one integrating phase with the
+  model's own equations. model_offset reads -0.021 to +0.003 mV at the five corners (run att2_final,
+  extracted core, schematic network). The row now mostly checks the model's OTA, settling and pin
+  readings, because a fault in the network's charge moves both sides alike. Such a fault still
+  shows in offset.unseen_mv and the offset rows.
