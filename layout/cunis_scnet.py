@@ -11,7 +11,7 @@ SIZES = {
     "p_ref": (4, 0.35, 2),          # xp_c1_ref, xp_c3_ref
     "n_sum": (6, 0.15, 1),          # xn_c1_sum, xn_c3_sum
     "p_sum": (4, 0.35, 2),          # xp_c1_sum, xp_c3_sum
-    "n_dummy": (2.4, 0.15, 1),      # xn_c1_dummy, xn_c3_dummy
+    "n_dummy": (2.6, 0.15, 1),      # xn_c1_dummy, xn_c3_dummy
     "p_dummy": (2, 0.35, 2),        # xp_c1_dummy, xp_c3_dummy
     "n_bottom": (6, 0.15, 1),       # xn_c1_in, xn_c1_dump, xn_c3_ref_bottom, xn_c3_out
     "p_bottom": (6, 0.35, 4),       # xp_c1_in, xp_c3_ref_bottom
