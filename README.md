@@ -87,7 +87,7 @@ just above the plan's aim of 0.25.
 ![Channel bench at tt](doc/plots/channel.png)
 
 The plot is the channel bench at tt from the same run, drawn by tools/plot_channel.py through
-`make datasheet` (`make sim` reruns the bench at tt and redraws it from that run).
+`make datasheet`. `make sim` reruns the bench at tt and plots it under build/sim, so the committed plot keeps its run.
 
 ### Core layout
 
@@ -111,6 +111,36 @@ trunks. Matching follows the schematic's finger groups:
 ![Core layout](doc/plots/core_layout.png)
 
 The plot is written by `make plots`.
+
+### Network layout
+
+layout/cunis_scnet.py draws cunis_scnet with klayout.db (`make build` writes
+build/gds/cunis_scnet.gds), with the drawing primitives it shares with the core in layout/draw.py.
+The 22 MIM units sit in a 7 x 7 array of 12.76 um units placed by translation, with 27 dummy
+units (the outer ring and three inside) whose plates are both on vss. C1 takes three units in a
+row through the centre and C3 the units above and below its middle one, so both share the array's
+centre, and the two load units sit on a diagonal about it. C2 surrounds them. Each top plate rises
+to met4 on a 0.6 um strip and each bottom plate leaves on a met3 finger, and the C2 tops are joined
+on met4, where sum stays until it reaches the switches. In the channels between rows the top-plate
+tracks lie next to vss tracks, away from the bottom plates, and their trunks stand apart from the
+clock trunks. The sum-side gates and their dummies are mirrored pairs in one PMOS and one NMOS row.
+The cell is 129.6 um x 118.2 um (15,310 um2).
+
+Magic takes the first MIM terminal (c0) as the top plate, the capm with via3 up to met4, which is
+the schematic's convention (checked on a single unit, whose LVS fails with the plates swapped).
+In the extracted network (run build/signoff/scnet of the CI, 697.5 fF of wiring in all) sum carries
+122 fF (50 fF to out, in parallel with C2, 22 fF to vss and 22 fF to vref, mostly the tie's
+diffusion), c1_top 42 fF and c3_top 51 fF, and no clock line couples more than 1 fF to sum. The top plates' parasitics to their own bottom plates are 0.77%
+of C1 and of C3 alike, so they cancel in the gain.
+
+`signoff run signoff/scnet.toml` ends SIGNOFF PASS: DRC and LVS are clean and the capacitance is
+extracted. Its own row, C1/C3 as a held summing node sees it (benches/scnet_ratio.sp, the charge that
+a step on vin and a step on out bring in the integrating phase, each less a run with no step), reads
+1.4970 to 1.4979 at tt, ss_hot and ff_cold against 1.4925 to 1.5075, half of the specification's 1%
+gain budget. The planted fault scnet_top_plate (one C1 unit's top plate on c3_top) is caught by LVS.
+With C3 drawn as three units the row reads 0.9998.
+
+![Network layout](doc/plots/scnet_layout.png)
 
 ### Calibration logic layout
 
@@ -139,11 +169,11 @@ no routing violation.
 
 | Command | What it does |
 |---|---|
-| `make build` | compiles the calibration logic for co-simulation (Icarus and Verilator) and draws the core |
-| `make sim` | runs the channel bench at typical and writes doc/plots/channel.png |
-| `make plots` | writes doc/plots/core_layout.png |
+| `make build` | compiles the calibration logic for co-simulation (Icarus and Verilator) and draws the core and the SC network |
+| `make sim` | runs the channel bench at typical into build/sim and plots it there (build/sim/channel.png) |
+| `make plots` | writes the layout plots doc/plots/core_layout.png and doc/plots/scnet_layout.png |
 | `make datasheet RUN=... RUN_NAME=...` | writes the electrical table of doc/datasheet.md and the plots channel.png, offsets.png and trim_codes.png from a whole sign-off run (default build/signoff/cunis) |
-| `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml and signoff/cunis.toml |
+| `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml, signoff/scnet.toml and signoff/cunis.toml |
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
 | `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
 | `make drift` | the drift row (sweeps/drift.toml) both ways over 20 samples |
@@ -157,7 +187,7 @@ ngspice run), the klayout Python module, the sky130A PDK under `$PDK_ROOT`, Open
 under `$FLOW_HOME` for the logic's layout, and `signoff`, the sign-off command installed on the
 design machines. `signoff` runs every bench of
 signoff/cunis.toml at the corners of the locked table and holds each figure to its row, and for
-signoff/core.toml also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed
+signoff/core.toml and signoff/scnet.toml also runs DRC, LVS and extraction. Only a run that ends in SIGNOFF PASS is signed
 off. Rows that are not met yet, and parts of the specification that are not built yet, are listed
 with their reasons in signoff/pending, which `signoff run` prints.
 
@@ -171,7 +201,7 @@ with their reasons in signoff/pending, which `signoff run` prints.
 | cunis_trim_ref | spice/cunis_trim_ref.spice | 1/4 replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
 | cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
 | cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
-| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 0.4-size NMOS), tie and output-reset switches, 0.67 pF of MIM load on out |
+| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 2.6 um NMOS), tie and output-reset switches, 0.67 pF of MIM load on out, drawn in layout/cunis_scnet.py |
 | cunis_clockgen | spice/cunis_clockgen.spice | non-overlapping phases and their delayed versions, phi2 held low during calibration |
 | cunis_comparator | spice/cunis_comparator.spice | StrongARM latch with a NAND SR latch |
 | cunis_cal | rtl/cunis_cal.sv | calibration sequencer with reset synchroniser and trim_load, co-simulated in ngspice through d_cosim |
