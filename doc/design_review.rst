@@ -302,3 +302,72 @@ from the extracted core, with the run named.
        density is the fix, after the whole specification is built, because three
        attempts are already recorded (R21).
      - row trim_step_error over the mismatch run; signoff/pending trim_step_spread
+
+The signed-off channel was then read again, with a clean clone's CI run, the offset waveforms
+of that run, and the offset bench at five conditions and a seed that CI does not run. This
+round found that the summing-node dummies centred the wrong figure and rested on an undrawn
+network, that one figure of the supply row came from a calibration cycle, and that the CI time
+had been taken beside other work. Figures in the last column are from the extracted core and
+the extracted network unless the run is said to be schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The NMOS dummies on sum were cut to 0.4 of the switch to centre offset.unseen_mv at
+       the nominal corners, but the rows judge the offset after calibration: 18 of 20
+       samples at tt read positive, mean +0.31 mV, worst 0.77 mV.
+     - serious
+     - The unseen charge was attributed over samples 3, 4 and 14 by removing one group's
+       mismatch at a time (doc/failures.md): the top-plate gates carry about half of its
+       random part and the clock generator's phi2b and phi1b edges the other half. The
+       four top-plate PMOS went from 12 to 8 um, which cuts the predicted spread by a
+       fifth, and the NMOS dummies were sized on the drawn network to 2.6 um, between
+       runs at 2.4 um (corner mean +0.12 mV) and 3.0 um (-0.06 mV).
+     - project row offset_centre (mean of the signed offset over the 20 samples, within
+       0.15 mV); the make target mismatch and the crossing runs at 20 samples
+   * - R35
+     - The dummy sizes, the centring and the model's charge term rested on a network with
+       estimated bottom-plate and wire loads (5 fF on sum).
+     - serious
+     - layout/cunis_scnet.py draws the network: the MIM array in common centroid with a
+       ring of dummy units, top plates on the summing side, sum on met4 and kept apart from
+       the clock trunks. signoff/cunis.toml simulates it extracted in every bench. The drawn
+       sum carries 122 fF, and with the old sizes the unseen offset moved from -0.26 to
+       -0.74 mV at ff_cold (run ext0_offset).
+     - signoff/scnet.toml (DRC, LVS, extraction, the C1/C3 ratio row and the top-plate
+       fault); every row of signoff/cunis.toml
+   * - R36
+     - The supply-current window opened at 7.15 us, one period before cal_done (7.25 us).
+     - minor
+     - The channel deck averages whole clock periods from the first rising edge after
+       cal_done to the last one before the step (12 periods).
+     - row supply_current: 334.71 uA at tt over 12 periods (run r36_channel, core
+       extracted, network schematic), against 334.85 uA before
+   * - R37
+     - The CI time in the pending list (3097 s) was taken with other runs beside it; the
+       same work alone took 1435 s.
+     - minor
+     - Time CI with nothing else running and record the ngspice CPU time beside the wall
+       time.
+     - README (Run times)
+   * - R38
+     - `make sim` overwrote doc/plots/channel.png with a local run.
+     - minor
+     - make sim writes its run and its plot under build/sim. Only make datasheet writes the
+       committed plots of runs, and make plots the layout plots.
+     - the Makefile
+   * - R39
+     - The random part of the unseen charge was put on the lvt PMOS halves of the four
+       top-plate gates alone.
+     - serious
+     - Confirmed for half of it. An NMOS-led gate can't settle at ss and 1.62 V (27 kOhm for
+       the 6 um lvt NMOS alone), so the PMOS halves were narrowed to 8 um within the
+       settling row. The clock generator's share is not cut here.
+     - offset_mismatch and offset_centre; signoff/pending offset_unseen_samples
