@@ -82,7 +82,9 @@ mismatch: build
 	for corner in ss_hot ff_cold fs_hot; do \
 	  signoff sim $(SIGNOFF_CONFIG) offset --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/offset_$$corner > $(SWEEPS)/offset_$$corner.log; \
 	done; true
-	-signoff sim sweeps/crossings.toml offset --corner ff_hot_low --samples 16 -j $(JOBS) --out $(SWEEPS)/offset_ff_hot_low > $(SWEEPS)/offset_ff_hot_low.log
+	for corner in ss_cold_high ff_hot_low; do \
+	  signoff sim sweeps/crossings.toml offset --corner $$corner --samples $(SAMPLES) -j $(JOBS) --out $(SWEEPS)/offset_$$corner > $(SWEEPS)/offset_$$corner.log; \
+	done; true
 
 crossings: build
 	mkdir -p $(SWEEPS)
