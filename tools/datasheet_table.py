@@ -11,6 +11,7 @@ ROWS = {
     "channel": ("Corner frequency, from the step response", "every corner"),
     "offset": ("Offset after calibration, at the input, magnitude", "every corner"),
     "offset_mismatch": ("Offset after calibration, magnitude", "tt, 20 mismatch samples"),
+    "offset_centre": ("Offset after calibration, signed mean", "tt, 20 mismatch samples"),
     "offset_pretrim": ("Offset before calibration, magnitude", "every corner"),
     "offset_pretrim_mismatch": ("Offset before calibration, sigma", "tt, 20 mismatch samples"),
     "drift": ("Offset after a -40 to 85 C change with the code held", "tt"),
@@ -29,7 +30,8 @@ ROWS = {
 
 
 # signoff's netlist labels, in the datasheet's words
-NETLISTS = {"schematic": "core extracted, other blocks schematic", "configured": "core extracted"}
+NETLISTS = {"schematic": "core and network extracted, clock generator and comparator schematic",
+            "configured": "every block it simulates extracted"}
 
 
 class TableError(Exception):

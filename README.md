@@ -24,31 +24,32 @@ a code found at one temperature still holds at the other end of the range.
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit e791a86 (`bash .ci/run`,
+Every figure in this table comes from the clean-clone CI run of commit efdf9d0 (`bash .ci/run`,
 which runs `signoff run signoff/cunis.toml -j 8`, folder build/signoff/cunis of the clone) at the
 five corners of the locked table: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
--40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core is simulated from its
-extracted layout (Magic, capacitance only), and the other blocks from their schematics with
-estimated wire loads. signoff labels a row "met on the schematic" where any block of the run is a
-schematic. The worst corner or sample is named. The [datasheet](doc/datasheet.md) gives the least,
-typical and greatest value of each row from the same run.
+-40 C), ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). cunis_core and cunis_scnet are
+simulated from their extracted layouts (Magic, capacitance only), and the clock generator and the
+comparator from their schematics with estimated wire loads. signoff labels a row "met on the
+schematic" where any block of the run is a schematic. The worst corner or sample is named. The
+[datasheet](doc/datasheet.md) gives the least, typical and greatest value of each row from the
+same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel_typical, corner from the step | 180 to 220 kHz | 199.52 kHz | tt | met |
-| channel, corner from the step | 180 to 220 kHz | 199.50 to 199.66 kHz | every corner | met |
-| offset after calibration | 1.5 mV or less | 0.45 mV | ss_cold | met |
-| offset_mismatch, 20 samples | 1.5 mV or less | 0.77 mV | tt, sample 3 | met |
-| offset_pretrim | reported | 0.07 to 0.45 mV | every corner | stretch |
-| offset_pretrim_mismatch, sigma | reported | 3.55 mV | tt, 20 samples | stretch |
-| dc_gain | 1.485 to 1.515 | 1.4984 | fs_hot | met |
-| settling, 0.1% of the first phase step, against the settled value | 45 ns or less | 38.2 ns | ss_cold | met |
-| phase_margin, integrating phase | 60 deg or more | 74.0 deg | ff_cold | met |
+| channel_typical, corner from the step | 180 to 220 kHz | 199.00 kHz | tt | met |
+| channel, corner from the step | 180 to 220 kHz | 198.95 to 199.22 kHz | every corner | met |
+| offset after calibration | 1.5 mV or less | 0.22 mV | ff_cold | met |
+| offset_mismatch, 20 samples | 1.5 mV or less | 0.41 mV | tt, sample 14 | met |
+| offset_pretrim | reported | 0.08 to 0.22 mV | every corner | stretch |
+| offset_pretrim_mismatch, sigma | reported | 2.38 mV | tt, 20 samples | stretch |
+| dc_gain | 1.485 to 1.515 | 1.4979 | ss_cold | met |
+| settling, 0.1% of the first phase step, against the settled value | 45 ns or less | 42.8 ns | ss_cold | met |
+| phase_margin, integrating phase | 60 deg or more | 75.2 deg | ff_cold | met |
 | cal_done | 100 cycles or less | 65.9 cycles | every corner | met |
 | trim_range | 15 mV or more | 16.35 mV | ss_cold | met |
-| supply_current | 550 uA or less | 335 uA | tt | met |
-| noise, estimate from .noise | 300 uV or less | 80.5 uV | ss_hot | stretch, met |
-| model_gain, model against transistors | 0.5% or less | 0.025% | ss_cold | met |
+| supply_current | 550 uA or less | 337 uA | tt | met |
+| noise, estimate from .noise | 300 uV or less | 74.3 uV | ff_cold | stretch, met |
+| model_gain, model against transistors | 0.5% or less | 0.071% | ss_cold | met |
 | logic_bench, failures | 0 | 0 | Icarus | met |
 | logic_reset, unknown outputs | 0 | 0 | Icarus | met |
 | flow_slack, setup and hold at ss and ff with 5% derate | 0 ns or more | 0.123 ns (hold, ff) | flow | met |
@@ -58,20 +59,25 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| phase_margin_phi1, holding phase | 60 deg or more | 62.0 deg | ff_cold | met |
-| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.26 mV | ff_cold | met |
-| model_offset, model's filter-mode offset at code 32 against the transistors' | +/-0.1 mV | +0.166 mV | ff_cold | missed, in signoff/pending; +0.018 to +0.098 mV at the other corners |
+| phase_margin_phi1, holding phase | 60 deg or more | 64.1 deg | ff_cold | met |
+| offset_unseen, filter-mode offset the search cannot see | +/-0.45 mV | -0.41 mV | ff_cold | met |
+| offset_centre, mean of the signed offset after calibration | +/-0.15 mV | -0.105 mV | tt, 20 samples | met |
+| model_offset, model's filter-mode offset at code 32 against the transistors' | +/-0.1 mV | -0.018 mV | fs_hot | met |
 | trim_drift, step change from -40 to 85 C | 2% or less | 1.55% | fs_hot | met |
 | trim_step_error, worst code transition, 20 samples | 0.5 step or less | 0.27 step | tt, sample 12 | met |
-| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.32 mV | tt | met; 20 samples each way under Runs outside CI |
+| drift, calibrated at -40 C and read at 85 C | 1.5 mV or less | 0.06 mV | tt | met; the 20 samples each way under Runs outside CI precede the drawn network |
 
-The run ends SIGNOFF OPEN, because the project's row model_offset misses at ff_cold and stands in
-signoff/pending with what the model leaves out. Every locked row is met, and signoff/core.toml ends
-SIGNOFF PASS in the same CI run. The three planted faults are caught: dac_polarity (the DAC's
-steering pairs on the opposite folding nodes, in the schematic and the layout) turns trim_range to
--17.1 mV at fs_hot, c3_three_units (C3 drawn with three units) turns dc_gain to 0.9992 at fs_hot,
-and sar_sign (the search keeping a bit on the wrong comparator sign) gives 1071 failures in the
-logic bench.
+The run ends SIGNOFF PASS, and so do signoff/core.toml and signoff/scnet.toml in the same CI run.
+The three planted faults of signoff/cunis.toml are caught: dac_polarity (the DAC's steering pairs on
+the opposite folding nodes, in the schematic and the layout) turns trim_range to -17.1 mV at
+fs_hot, c3_three_units (C3 drawn with three units, in the network's schematic and layout) turns
+dc_gain to 0.9991 at ss_cold, and sar_sign (the search keeping a bit on the wrong comparator sign)
+gives 1071 failures in the logic bench. The project's own items in signoff/pending (the CI time,
+the trim step's spread and the spread of the unseen offset over the samples) judge no row.
+
+Over the 20 samples at tt the signed offset after calibration runs from -0.41 to +0.32 mV, with
+a mean of -0.105 mV, where the previous CI (7e74127, schematic network) read a mean of +0.31 mV
+and a worst of 0.77 mV. The corners lie from -0.22 mV (ff_cold) to +0.16 mV (ss_cold).
 
 One more planted case runs with the unit tests rather than in signoff. tests/test_logic_synchroniser.py
 applies tests/faults/sync_one_stage.patch (a reset synchroniser whose first stage samples rst_n on
@@ -175,7 +181,7 @@ no routing violation.
 | `make datasheet RUN=... RUN_NAME=...` | writes the electrical table of doc/datasheet.md and the plots channel.png, offsets.png and trim_codes.png from a whole sign-off run (default build/signoff/cunis) |
 | `make test` | runs the unit tests of the measurement code, then `signoff run` on signoff/core.toml, signoff/scnet.toml and signoff/cunis.toml |
 | `make crossings` | short block benches and the offset bench at the crossings of the specification's ranges |
-| `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot and at tt with another seed, and 16 samples at ff, 1.62 V, 85 C |
+| `make mismatch` | the offset bench over 20 samples at ss_hot, ff_cold and fs_hot, at tt with another seed, and at ss, 1.98 V, -40 C and ff, 1.62 V, 85 C |
 | `make drift` | the drift row (sweeps/drift.toml) both ways over 20 samples |
 | `make records` | the model's long records (calibration over the trim range, input steps, linearity) at tt, ss_cold and ff_cold, or at RECORD_CORNERS |
 | `make record-plots` | writes doc/plots/model_calibration.png and doc/plots/model_linearity.png from the records at tt |
@@ -259,7 +265,7 @@ or an average over whole clock periods. Its tests are in tests/.
 | trim | range_mv, step_drift_pct, step_error_steps | signed trim range at the filter input; the 64 codes at -40 C and the end codes at 85 C in one run |
 | drift | offset_mv | calibrates at -40 C, restores the code with trim_load at 85 C in the same mismatch draw and reads the offset (`reverse=1` swaps the temperatures) |
 | noise | noise_uv | integrated output noise referred to the input, an estimate from .noise |
-| model | gain_error_pct, gain, channel_gain, offset_error_mv, offset_mv, channel_offset_mv | command tools/model_bench.py: capacitor units read from the netlist; the OTA's transfer, gm, output current and swing, pre-trim offset, trim step, calibration unit, vref current and the summing-node capacitance in each phase (core with the network, tie, dummies and switch gates) from benches/model_blocks.sp; the nonoverlap time, tie resistance, switch charge on sum a cycle and in the hold, the kick on out and the phi1 mean of vin - vref from benches/model_clock.sp (schematic clock generator and network); the model's filter-mode offset at code 32 and its gain from model/gain_tb.sv; the transistors' gain from a run of the gain deck and their offset at code 32 from benches/model_offset.sp (logic in reset, vout - vref over 1.5 less vin - vref through each phi1 half), at the same corner |
+| model | gain_error_pct, gain, channel_gain, offset_error_mv, offset_mv, channel_offset_mv | command tools/model_bench.py: capacitor units read from the netlist; the OTA's transfer, gm, output current and swing, pre-trim offset, trim step, calibration unit, vref current, tie resistance and the summing-node capacitance in each phase (core with the network, tie, dummies and switch gates) from benches/model_blocks.sp; the nonoverlap time, the switch charge on sum a cycle and in the hold, the kick on out and the phi1 mean of vin - vref from benches/model_clock.sp, which runs cunis_analog in filter mode at code 32 with the core closing the loop and books the charges from the summing node's voltages in two phi1 holds; the model's filter-mode offset at code 32 and its gain from model/gain_tb.sv; the transistors' gain from a run of the gain deck and their offset at code 32 from benches/model_offset.sp (logic in reset, vout - vref over 1.5 less vin - vref through each phi1 half), at the same corner |
 | logic | failures, unknowns | command tb/run.sh: tb/cunis_cal_tb.sv (cunis_cal with the model over 963 calibrations, trim_load, resets inside the search, releases at eight points of the clock period, and resets shorter than a period, whose release must take as many cycles as after a long reset) and tb/cunis_cal_reset_tb.sv (unknown outputs after reset), in Icarus |
 | flow | slack_ns, violations | command flow/run.sh: cunis_cal through the stock OpenROAD flow for sky130hd, timed at ss 1.60 V, -40 C and ff 1.95 V, -40 C with a 5% derate |
 
@@ -318,13 +324,13 @@ side.
 | records_ss_cold | model, parameters from the model bench's block simulations at ss_cold on the extracted core | all three records pass. Worst residual +0.263 mV at -16.10 mV pre-trim (code 63, allowed 0.264 mV), 14 points on an end code (code 63 from -17.0 to -16.1 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49904, worst deviation -14.7 uV at the output (1.1 V) |
 | records_ff_cold | model, parameters from the model bench's block simulations at ff_cold on the extracted core | all three records pass. Worst residual -0.264 mV at -8.20 mV pre-trim (allowed 0.265 mV), 13 points on an end code (code 63 from -17.0 to -16.2 mV, code 0 from +16.7 to +17.0 mV), slowest cal_done 65.75 cycles. Settled to 0.1% 5.6 us after cal_done and after either step. Gain 1.49907, worst deviation +1.6 uV at the output (0.7 V) |
 
-The figure unseen_mv spreads more over the mismatch samples than at the corners: from -0.29 to
-+0.71 mV over the 20 samples at tt in the clean-clone CI of e791a86, and in the sweeps above, which
-precede the pin reading and the dummy change, from -1.02 to +0.74 mV at ff_cold and up to +0.68 mV
-at tt with seed 2 (offset_tt_seed2), against the plan's 0.45 mV line.
-It takes the step from the two filter readings, or the nominal step where the kept code stays at
-100000, so part of the spread is the step's own. Every offset after calibration stayed within
-0.88 mV in the sweeps and 0.77 mV in that CI. signoff/pending lists it.
+The figure unseen_mv spread more over the mismatch samples than at the corners before the
+network was drawn and its sizes cut: from -0.29 to +0.71 mV over the 20 samples at tt in the
+clean-clone CI of e791a86, and up to -1.02 mV at ff_cold in the sweeps above. In the clean-clone
+CI of efdf9d0 (network extracted, 8 um top-plate PMOS, 2.6 um NMOS dummies) it runs from -0.45 to
++0.14 mV over the same samples, with a mean of -0.17 mV and a sigma of 0.15 mV. About half of what
+is left comes from the clock generator's own mismatch, which signoff/pending lists
+(unseen_clock_skew).
 
 The records runs simulate the model (model/cunis_filter.sv) with rtl/cunis_cal.sv acting, in Icarus.
 At each corner `make records` runs the model bench without its transistor gain deck (bench
@@ -379,18 +385,37 @@ and `make drift`. The locked rows keep their samples in CI.
 ### Run times
 
 CI runs `bash .ci/run` on a clean clone with an empty HOME and no standard input, on an 8-core
-machine with nothing else running. Its aim is 30 minutes, which it does not meet after three
-recorded attempts:
+machine. Its aim is 30 minutes, which it does not meet with the network extracted:
 
 | Commit | Date | Wall time | signoff/cunis.toml rows | Faults | signoff/core.toml |
 |---|---|---|---|---|---|
 | a20e74a | 2026-12-23 | 4689 s (78 min) | 3759 s | 729 s | about 4 min |
 | 52921eb | 2026-12-23 | 3704 s (62 min) | 3164 s | 499 s | 25 s |
-| e791a86 | 2026-12-23 | 3097 s (52 min) | 2665 s | 366 s | 25 s |
+| e791a86 | 2026-12-23 | 3097 s (52 min), beside other runs | 2665 s | 366 s | 25 s |
+| 7e74127 | 2026-12-23 | 1435 s (24 min), nothing else running | 1200 s | 177 s | |
+| efdf9d0 | 2026-12-23 | 4116 s (69 min), nothing else running | 3473 s | 526 s | 28 s, and 18 s for signoff/scnet.toml |
 
-The 25 offset runs of the locked rows are 62% of the machine time, and at 430 to 580 s a run
-they alone need 22 to 30 minutes of the 8 cores (the subsections below give the profile).
-signoff/pending keeps ci_time open with the best time, 3097 s.
+The first three were timed with other runs on the machine, so only the last two compare. From
+7e74127 to efdf9d0 the SC network became extracted (signoff/scnet.toml), and the CI time rose by
+2.9 times. Its ngspice analysis time, summed from every deck's rusage line in the rows of
+signoff/cunis.toml, is 24,963 s (416 CPU-minutes), and the whole `.ci/run` took 26,331 s of user
+CPU (439 minutes) by /usr/bin/time. By bench, in seconds of analysis:
+
+| Bench | Runs | efdf9d0 |
+|---|---|---|
+| offset | 25 | 15,551, 622 a run |
+| channel | 5 | 3,666 |
+| model | 5 (20 decks) | 2,216 |
+| gain | 5 | 1,127 |
+| settle | 2 | 1,019 |
+| drift | 1 | 517 |
+| trim, loop, noise and the rest | | 867 |
+
+An offset run at tt takes the same 25,500 time points with the schematic network and the drawn one
+(runs off_s12 and ext0_offset), but each point costs more with the network's extracted
+capacitance: 398 s against 494 s at tt, both with other runs on the machine, and 602 s in the CI
+with eight runs at once. The offset runs alone now fill the 8 cores for about 33 minutes. signoff/pending
+keeps ci_time open with both clean times.
 
 An earlier whole `signoff run signoff/cunis.toml -j 6`, at the default tolerances and before the model, logic and flow benches were built, took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.

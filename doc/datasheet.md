@@ -42,36 +42,35 @@ The table is written by `make datasheet` from the spec/values.csv of a whole
 `signoff run signoff/cunis.toml`, whose name it gives. Each figure is the least, the tt and the
 greatest value over the five corners of the sign-off table (tt at 1.8 V and 27 C, ss at 1.62 V and
 85 C or -40 C, ff at 1.98 V and -40 C, fs at 1.62 V and 85 C) or over the 20 mismatch samples at
-tt, with the corner or sample named. In every run cunis_core is simulated from its extracted
-layout and the SC network, the clock generator and the comparator from their schematics with
+tt, with the corner or sample named. In every run cunis_core and cunis_scnet are simulated from
+their extracted layouts, and the clock generator and the comparator from their schematics with
 estimated wire loads. The trim rows simulate the extracted core alone. The model rows compare the
-real-number model with these transistors at the same corner. The model's offset row misses the
-project's 0.1 mV at ff_cold, because the model does not carry the impedance of the summing node
-during the switch edges (README, signoff/pending).
+real-number model with these transistors at the same corner.
 
 <!-- BEGIN electrical -->
-Figures from the sign-off run clean-clone CI of e791a86.
+Figures from the sign-off run clean-clone CI of efdf9d0.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| DC gain, 0.7 to 1.1 V input | every corner | 1.4984 (fs_hot) | 1.4988 | 1.4992 (ff_cold) |  | core extracted, other blocks schematic |
-| Corner frequency, from the step response | every corner | 199.5 (fs_hot) | 199.52 | 199.66 (ss_cold) | kHz | core extracted, other blocks schematic |
-| Offset after calibration, at the input, magnitude | every corner | 0.062247 (ff_cold) | 0.33942 | 0.4506 (ss_cold) | mV | core extracted, other blocks schematic |
-| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.020671 (tt sample 19) |  | 0.77012 (tt sample 3) | mV | core extracted, other blocks schematic |
-| Offset before calibration, magnitude | every corner | 0.065365 (ff_cold) | 0.33864 | 0.45021 (ss_cold) | mV | core extracted, other blocks schematic |
-| Offset before calibration, sigma | tt, 20 mismatch samples | 3.5535 (tt, sigma of 20 samples) |  | 3.5535 (tt, sigma of 20 samples) | mV | core extracted, other blocks schematic |
-| Offset after a -40 to 85 C change with the code held | tt | 0.3218 (tt) | 0.3218 | 0.3218 (tt) | mV | core extracted, other blocks schematic |
-| Settling to 0.1% of the first phase step | ss corners | 34.468 (ss_hot) |  | 38.206 (ss_cold) | ns | core extracted, other blocks schematic |
-| Phase margin, integrating phase | every corner | 74.009 (ff_cold) | 77.629 | 83.698 (ss_hot) | deg | core extracted, other blocks schematic |
-| Phase margin, holding phase | every corner | 61.992 (ff_cold) | 63.962 | 65.662 (ss_hot) | deg | core extracted, other blocks schematic |
-| Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.904 (ss_cold) | cycles | core extracted, other blocks schematic |
-| Trim range at the input, signed | every corner | 16.348 (ss_cold) | 16.492 | 16.612 (fs_hot) | mV | core extracted |
-| Trim step change from -40 to 85 C | every corner | 1.2539 (ff_cold) | 1.2689 | 1.5518 (fs_hot) | % | core extracted |
-| Trim step error, worst code transition | tt, 20 mismatch samples | 0.030963 (tt sample 6) |  | 0.26705 (tt sample 12) | steps | core extracted |
-| Supply current, filter mode | tt | 334.85 (tt) | 334.85 | 334.85 (tt) | uA | core extracted, other blocks schematic |
-| Input noise, estimate from .noise | every corner | 55.509 (ff_cold) | 58.807 | 80.505 (ss_hot) | uV | core extracted, other blocks schematic |
-| Model DC gain against the transistors' | every corner | 0.0055236 (fs_hot) | 0.008641 | 0.025309 (ss_cold) | % | core extracted, other blocks schematic |
-| Model filter-mode offset at code 32 less the transistors' | every corner | 0.017554 (ss_cold) | 0.098442 | 0.16554 (ff_cold) | mV | core extracted, other blocks schematic |
+| DC gain, 0.7 to 1.1 V input | every corner | 1.4979 (ss_cold) | 1.4995 | 1.4998 (ff_cold) |  | core and network extracted, clock generator and comparator schematic |
+| Corner frequency, from the step response | every corner | 198.95 (ff_cold) | 199 | 199.22 (ss_cold) | kHz | core and network extracted, clock generator and comparator schematic |
+| Offset after calibration, at the input, magnitude | every corner | 0.069764 (tt) | 0.069764 | 0.21623 (ff_cold) | mV | core and network extracted, clock generator and comparator schematic |
+| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.00021504 (tt sample 17) |  | 0.41438 (tt sample 14) | mV | core and network extracted, clock generator and comparator schematic |
+| Offset after calibration, signed mean | tt, 20 mismatch samples | -0.10533 (tt, mean of 20 samples) |  | -0.10533 (tt, mean of 20 samples) | mV | core and network extracted, clock generator and comparator schematic |
+| Offset before calibration, magnitude | every corner | 0.0752 (tt) | 0.0752 | 0.21863 (ff_cold) | mV | core and network extracted, clock generator and comparator schematic |
+| Offset before calibration, sigma | tt, 20 mismatch samples | 2.3814 (tt, sigma of 20 samples) |  | 2.3814 (tt, sigma of 20 samples) | mV | core and network extracted, clock generator and comparator schematic |
+| Offset after a -40 to 85 C change with the code held | tt | 0.055183 (tt) | 0.055183 | 0.055183 (tt) | mV | core and network extracted, clock generator and comparator schematic |
+| Settling to 0.1% of the first phase step | ss corners | 37.415 (ss_hot) |  | 42.805 (ss_cold) | ns | core and network extracted, clock generator and comparator schematic |
+| Phase margin, integrating phase | every corner | 75.162 (ff_cold) | 78.449 | 84.786 (ss_hot) | deg | every block it simulates extracted |
+| Phase margin, holding phase | every corner | 64.085 (ff_cold) | 65.915 | 67.489 (ss_hot) | deg | every block it simulates extracted |
+| Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.904 (ss_cold) | cycles | core and network extracted, clock generator and comparator schematic |
+| Trim range at the input, signed | every corner | 16.348 (ss_cold) | 16.492 | 16.612 (fs_hot) | mV | every block it simulates extracted |
+| Trim step change from -40 to 85 C | every corner | 1.2539 (ff_cold) | 1.2689 | 1.5518 (fs_hot) | % | every block it simulates extracted |
+| Trim step error, worst code transition | tt, 20 mismatch samples | 0.030963 (tt sample 6) |  | 0.26705 (tt sample 12) | steps | every block it simulates extracted |
+| Supply current, filter mode | tt | 336.77 (tt) | 336.77 | 336.77 (tt) | uA | core and network extracted, clock generator and comparator schematic |
+| Input noise, estimate from .noise | every corner | 55.722 (ss_cold) | 58.574 | 74.331 (ff_cold) | uV | every block it simulates extracted |
+| Model DC gain against the transistors' | every corner | 0.027778 (ss_hot) | 0.038768 | 0.071008 (ss_cold) | % | core and network extracted, clock generator and comparator schematic |
+| Model filter-mode offset at code 32 less the transistors' | every corner | -0.017855 (fs_hot) | -0.0077664 | -0.0056635 (ss_hot) | mV | core and network extracted, clock generator and comparator schematic |
 <!-- END electrical -->
 
 ## Calibration
@@ -133,9 +132,12 @@ beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, 
 | Block | Size | Source |
 |---|---|---|
 | cunis_core (bias, trim reference, OTA, trim DAC) | 74,208 um2 | layout/cunis_core.py, DRC clean, LVS matched and extracted by signoff/core.toml |
+| cunis_scnet (MIM array and switches) | 129.6 um x 118.2 um, 15,310 um2 | layout/cunis_scnet.py, DRC clean, LVS matched and extracted by signoff/scnet.toml |
 | cunis_cal | 68.8 um x 68.8 um die, 1652 um2 of cells (40% utilization) | flow/run.sh, stock OpenROAD flow for sky130hd, no routing DRC violation |
 
-Both come from the clean-clone CI of 52921eb. The SC network, clock generator and comparator are
+All three come from the clean-clone CI of efdf9d0. The clock generator and the comparator are
 simulated from their schematics with estimated wire loads and are not drawn yet.
 
 ![Core layout](plots/core_layout.png)
+
+![Network layout](plots/scnet_layout.png)
