@@ -47,7 +47,7 @@ plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds
 # named in the datasheet as RUN_NAME.
 RUN ?= build/signoff/cunis
 RUN_NAME ?= $(RUN)
-RUN_LABEL = core and network extracted, clock generator and comparator schematic
+RUN_LABEL = core and network extracted
 
 datasheet:
 	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --into doc/datasheet.md
