@@ -298,6 +298,22 @@ is named, and have not been rerun since, except where the row says so.
 
 ### Runs outside CI
 
+The sizes of the summing-node devices were chosen at the five corners and checked at the two
+crossings that the choice did not see, with the offset bench over 20 samples each (`make mismatch`,
+its last two runs, on commit 1c2d398 with the core and the network extracted and reltol 1e-4,
+two `signoff sim` commands side by side with four cores each). Both were stopped after 19
+samples, so sample 20 of each was not run.
+
+| Run | What | Result |
+|---|---|---|
+| offset_ss_cold_high | offset, nominal and 19 samples at ss, 1.98 V, -40 C | nominal +0.18 mV after calibration; samples from -0.42 mV (sample 11) to +0.40 mV, mean -0.003 mV, none beyond 0.5 mV; unseen_mv from -0.23 to +0.16 mV; pre-trim sigma 3.58 mV |
+| offset_ff_hot_low | offset, nominal and 19 samples at ff, 1.62 V, 85 C | nominal +0.09 mV; samples from -0.35 mV (sample 2) to +0.23 mV, mean -0.106 mV, none beyond 0.5 mV; unseen_mv from -0.42 to +0.15 mV; pre-trim sigma 3.53 mV |
+
+The other runs of `make mismatch` (tt with seed 2, ss_hot, ff_cold and fs_hot) and the runs of
+`make drift`, `make crossings` and `make records` below were not rerun with the drawn network and
+the new sizes.
+
+
 These make targets run outside CI, and their results are recorded here with their run folders
 under build/sweeps. The crossings, mismatch and drift runs ran on the extracted core and
 schematics of commit e56337c, with the default seeds unless named, before the offset, channel and
