@@ -72,7 +72,7 @@ from the schematic, at the corners named.
      - The long benches take minutes each, and the mismatch rows run at tt alone.
      - serious
      - A short offset deck apart from the channel deck, with its CPU time recorded.
-     - CPU and CI times in README.md
+     - CPU and CI times in doc/verification.md
    * - R10
      - The DAC draws from the folding sources, leaving about 27 uA a cascode branch, so
        first-cycle settling is about 31 ns, not 22 ns.
@@ -284,7 +284,7 @@ from the extracted core, with the run named.
        periods their readings need with a 20 ns step limit, and a shorter gain deck
        (52 minutes). Every change moved the offsets by less than 0.03 mV against runs at
        reltol 1e-5. The 25 offset runs alone still fill the cores for about 25 minutes.
-     - README (Run times): the clean-clone CI of e791a86 in 3097 s; ci_time stays in
+     - doc/verification.md (Run times): the clean-clone CI of e791a86 in 3097 s; ci_time stays in
        signoff/pending
    * - R32
      - The core's floor plan is mostly empty: 173.6 um x 427.6 um for 3,267 um2 of
@@ -356,7 +356,7 @@ the extracted network unless the run is said to be schematic.
      - minor
      - Time CI with nothing else running and record the ngspice CPU time beside the wall
        time.
-     - README (Run times)
+     - doc/verification.md (Run times)
    * - R38
      - `make sim` overwrote doc/plots/channel.png with a local run.
      - minor

@@ -114,7 +114,7 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   It now gives .nodeset guesses for the bias, folding and mirror nodes that follow the temperature,
   and every point converges directly. The bench runs at reltol = 1e-7 and vntol = 1e-10, because
   Newton from a guess stopped 0.2 uV short on out at the default tolerances. A trim run at tt fell
-  from 210 to 14 s of CPU with every figure within 0.00001 mV (Run times in README.md).
+  from 210 to 14 s of CPU with every figure within 0.00001 mV (Run times in doc/verification.md).
 - **Offset readings carried 0.07 mV of numerical error.** The worst sample of the mismatch run at tt
   (sample 3) read 0.676 mV at the default tolerances and 0.606 mV with reltol = 1e-4 and
   chgtol = 1e-16. chgtol alone gave 0.606 mV and reltol alone 0.616 mV. The offset, channel and drift
@@ -133,7 +133,7 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   circuit, ngspice cuts trtol from 7 to 1 for the whole circuit and says so in the log ("Reducing
   trtol to 1 for xspice 'A' devices"). The offset and channel decks now set xtrtol=7, which halves
   the time points and moves the offsets by 0.014 mV at tt and ss_cold. The drift deck keeps trtol at
-  1, because 7 moved its reading at 85 C by 0.03 mV (Run times in README.md).
+  1, because 7 moved its reading at 85 C by 0.03 mV (Run times in doc/verification.md).
 - **The first draft of the model records could not fail.** Its parser skipped unknown lines and
   took `nan`, no record was held to a rule, and the settling band was 0.1% of the absolute vout,
   about four times too wide. Its offset grid of quarter steps lined up with the search's decision

@@ -1,0 +1,127 @@
+# Design
+
+The filter is a parasitic-insensitive lossy integrator. Charge conservation on the summing node
+gives (C2 + C3) y(n) = C2 y(n-1) + C1 u(n), with u = vin - vref and y = vout - vref, so the DC
+gain is C1/C3 = 1.5 and the pole is C2/(C2 + C3) = 15/17, a -3 dB corner of 199 kHz at 10 MHz.
+An OTA offset Vos appears at the input as (1 + C3/C1) Vos.
+
+| Cell | File | Contents |
+|---|---|---|
+| cunis_analog | spice/cunis_analog.spice | the blocks below, kit buffers on every logic line, estimated wire loads |
+| cunis_core | spice/cunis_core.spice | cunis_bias, cunis_trim_ref, cunis_ota and cunis_trim_dac, drawn in layout/cunis_core.py |
+| cunis_bias | spice/cunis_bias.spice | every bias from the 10 uA input |
+| cunis_trim_ref | spice/cunis_trim_ref.spice | 1/4 replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
+| cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
+| cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
+| cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 2.6 um NMOS), tie and output-reset switches, 0.67 pF of MIM load on out, drawn in layout/cunis_scnet.py |
+| cunis_clockgen | spice/cunis_clockgen.spice | non-overlapping phases and their delayed versions, phi2 held low during calibration |
+| cunis_comparator | spice/cunis_comparator.spice | StrongARM latch with a NAND SR latch |
+| cunis_cal | rtl/cunis_cal.sv | calibration sequencer with reset synchroniser and trim_load, co-simulated in ngspice through d_cosim |
+
+## Calibration
+
+rst_n is released through a two-stage synchroniser. With trim_load low at release, the tie switch
+holds the summing node at vref, phi2 is held low, and the OTA integrates its own offset into C2
+and the load. For each bit from the MSB the sequencer sets the trial bit, resets the output for
+one cycle, integrates for 8 cycles and strobes the comparator. The bit is kept when vout stays
+below vref. One extra DAC unit on fold_n during the search makes the residual lie within half a
+step once it is removed. cal_done rises 65.9 cycles after the rst_n pin is released.
+
+With trim_load high at release, the sequencer loads trim_in[5:0], skips the search and raises
+cal_done 3.5 cycles after release (cal_logic bench, schematic of the buffers, tt). Firmware can
+store a code found once and restore it later.
+
+The pins, the electrical characteristics and the calibration timing are given in the
+[datasheet](datasheet.md).
+
+## Trim reference
+
+The trim must cancel a threshold mismatch, which is a nearly fixed voltage, so the step referred
+to the OTA input is made proportional to 1/gm of the input pair times a fixed voltage.
+cunis_trim_ref is a quarter of the OTA front end: one input-pair finger a side, a quarter of the
+tail, and folding sources and cascodes at the OTA's current densities, so both replica drains sit
+at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken from 30 equal
+res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
+47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
+0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
+every corner (trim bench, extracted core). The replica devices keep their drains above their gates
+at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V at ss, -40 C
+(ss_cold run), which is a conservative bound for saturation.
+
+## Layout
+
+### Core
+
+layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes
+build/gds/cunis_core.gds). `signoff run signoff/core.toml` ends SIGNOFF PASS: KLayout's and
+Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its own row,
+the trim range on the extracted core alone, reads 16.39 mV at ff_cold (worst of tt, ss_hot and
+ff_cold), and the planted fault core_pair_gate (one unit of the input pair with its gate on vref)
+is caught by LVS. The cell is 74,208 um2.
+
+Devices sit in rows, each inside its own tap ring. Every row has a channel of met2 tracks below
+it for sources and drains and one above it for gates, and nets that leave a channel run on met3
+trunks. Matching follows the schematic's finger groups:
+
+- the OTA input pair in ABBA units of two fingers with a dummy at each end,
+- the folding sources in ABBA units over two rows, the mirror sinks in ABBA order,
+- the 111 DAC units (63 bits, the calibration unit and the 47-unit vdac diode) in a 14 x 8
+  array, every group point-symmetric about its centre,
+- the trim reference's pair between dummies, its folding sources and mirror sinks interleaved.
+
+![Core layout](plots/core_layout.png)
+
+The plot is written by `make plots`.
+
+### SC network
+
+layout/cunis_scnet.py draws cunis_scnet with klayout.db (`make build` writes
+build/gds/cunis_scnet.gds), with the drawing primitives it shares with the core in layout/draw.py.
+The 22 MIM units sit in a 7 x 7 array of 12.76 um units placed by translation, with 27 dummy
+units (the outer ring and three inside) whose plates are both on vss. C1 takes three units in a
+row through the centre and C3 the units above and below its middle one, so both share the array's
+centre, and the two load units sit on a diagonal about it. C2 surrounds them. Each top plate rises
+to met4 on a 0.6 um strip and each bottom plate leaves on a met3 finger, and the C2 tops are joined
+on met4, where sum stays until it reaches the switches. In the channels between rows the top-plate
+tracks lie next to vss tracks, away from the bottom plates, and their trunks stand apart from the
+clock trunks. The sum-side gates and their dummies are mirrored pairs in one PMOS and one NMOS row.
+The cell is 129.6 um x 118.2 um (15,310 um2).
+
+Magic takes the first MIM terminal (c0) as the top plate, the capm with via3 up to met4, which is
+the schematic's convention (checked on a single unit, whose LVS fails with the plates swapped).
+In the extracted network (run build/signoff/scnet of the CI, 697.5 fF of wiring in all) sum carries
+122 fF (50 fF to out, in parallel with C2, 22 fF to vss and 22 fF to vref, mostly the tie's
+diffusion), c1_top 42 fF and c3_top 51 fF, and no clock line couples more than 1 fF to sum. The top plates' parasitics to their own bottom plates are 0.77%
+of C1 and of C3 alike, so they cancel in the gain.
+
+`signoff run signoff/scnet.toml` ends SIGNOFF PASS: DRC and LVS are clean and the capacitance is
+extracted. Its own row, C1/C3 as a held summing node sees it (benches/scnet_ratio.sp, the charge that
+a step on vin and a step on out bring in the integrating phase, each less a run with no step), reads
+1.4970 to 1.4979 at tt, ss_hot and ff_cold against 1.4925 to 1.5075, half of the specification's 1%
+gain budget. The planted fault scnet_top_plate (one C1 unit's top plate on c3_top) is caught by LVS.
+With C3 drawn as three units the row reads 0.9998.
+
+![Network layout](plots/scnet_layout.png)
+
+### Calibration logic
+
+flow/run.sh takes rtl/cunis_cal.sv through the stock OpenROAD flow (ORFS, platform sky130hd) to
+a routed design in build/flow, or in the run folder when signoff starts it, and prints the two
+figures of the flow bench. The flow times the logic at two Liberty corners, ss at 1.60 V and
+-40 C and ff at 1.95 V and -40 C, with the 5% derate of flow/constraint.sdc. At 1.60 V the cells
+are slower cold than hot, so the slow corner is the cold one. Port delays count from the
+registers' mean clock arrival, so timing repair runs once the clock tree is built
+(flow/post_cts.tcl).
+
+`signoff sim signoff/cunis.toml flow --corner tt` with two cores took 98 s and met both rows:
+
+| Check | slow | fast |
+|---|---|---|
+| setup | 9.990 ns | 9.981 ns |
+| hold | 0.490 ns | 0.123 ns |
+
+The detailed router left no DRC violation. The worst setup slack is that of the 10 ns bound from
+rst_n to its synchroniser, and register paths have more than 40 ns to spare. The block has 194
+cells on a die of 68.8 um by 68.8 um, and the KLayout DRC deck of ORFS finds nothing in its GDS.
+The CI runs of a20e74a and 52921eb gave the same hold slacks (0.4903 ns slow, 0.1233 ns fast) and
+no routing violation.
