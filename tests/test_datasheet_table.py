@@ -31,9 +31,17 @@ def test_typical_is_tt_alone(tmp_path):
 
 def test_table_names_the_run_for_a_missing_row(tmp_path):
     text = datasheet_table.table(datasheet_table.read_values(_write(tmp_path, HEADER + "dc_gain,tt,1.5,,schematic\n")), "ci-1")
-    assert "not in ci-1" in text and "| 1.5 (tt) | 1.5 | 1.5 (tt) |" in text
+    assert "not in ci-1" in text and "| 1.5000 (tt) | 1.5000 | 1.5000 (tt) |" in text
     assert text.count("core and network extracted, clock generator and comparator schematic") == 1
     assert text.startswith("Figures from the sign-off run ci-1.\n")
+
+
+def test_each_row_keeps_its_own_digits(tmp_path):
+    text = HEADER + "dc_gain,tt,1.49787,,schematic\nsupply_current,tt,336.77,uA,schematic\noffset,ff_cold,0.21623,mV,schematic\n"
+    table = datasheet_table.table(datasheet_table.read_values(_write(tmp_path, text)), "ci-1")
+    assert "| 1.4979 (tt) | 1.4979 | 1.4979 (tt) |" in table
+    assert "| 337 (tt) | 337 | 337 (tt) |" in table
+    assert "| 0.22 (ff_cold) |  | 0.22 (ff_cold) |" in table
 
 
 @pytest.mark.parametrize("text", ["", "row,where\n", HEADER + "dc_gain,tt,one,,schematic\n"])

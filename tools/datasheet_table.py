@@ -5,27 +5,27 @@ import csv
 import sys
 from pathlib import Path
 
-# row: (parameter, conditions)
+# row: (parameter, conditions, decimals the figure is given to)
 ROWS = {
-    "dc_gain": ("DC gain, 0.7 to 1.1 V input", "every corner"),
-    "channel": ("Corner frequency, from the step response", "every corner"),
-    "offset": ("Offset after calibration, at the input, magnitude", "every corner"),
-    "offset_mismatch": ("Offset after calibration, magnitude", "tt, 20 mismatch samples"),
-    "offset_centre": ("Offset after calibration, signed mean", "tt, 20 mismatch samples"),
-    "offset_pretrim": ("Offset before calibration, magnitude", "every corner"),
-    "offset_pretrim_mismatch": ("Offset before calibration, sigma", "tt, 20 mismatch samples"),
-    "drift": ("Offset after a -40 to 85 C change with the code held", "tt"),
-    "settling": ("Settling to 0.1% of the first phase step", "ss corners"),
-    "phase_margin": ("Phase margin, integrating phase", "every corner"),
-    "phase_margin_phi1": ("Phase margin, holding phase", "every corner"),
-    "cal_done": ("Reset release to cal_done", "every corner"),
-    "trim_range": ("Trim range at the input, signed", "every corner"),
-    "trim_drift": ("Trim step change from -40 to 85 C", "every corner"),
-    "trim_step_error": ("Trim step error, worst code transition", "tt, 20 mismatch samples"),
-    "supply_current": ("Supply current, filter mode", "tt"),
-    "noise": ("Input noise, estimate from .noise", "every corner"),
-    "model_gain": ("Model DC gain against the transistors'", "every corner"),
-    "model_offset": ("Model filter-mode offset at code 32 less the transistors'", "every corner"),
+    "dc_gain": ("DC gain, 0.7 to 1.1 V input", "every corner", 4),
+    "channel": ("Corner frequency, from the step response", "every corner", 1),
+    "offset": ("Offset after calibration, at the input, magnitude", "every corner", 2),
+    "offset_mismatch": ("Offset after calibration, magnitude", "tt, 20 mismatch samples", 2),
+    "offset_centre": ("Offset after calibration, signed mean", "tt, 20 mismatch samples", 3),
+    "offset_pretrim": ("Offset before calibration, magnitude", "every corner", 2),
+    "offset_pretrim_mismatch": ("Offset before calibration, sigma", "tt, 20 mismatch samples", 2),
+    "drift": ("Offset after a -40 to 85 C change with the code held", "tt", 2),
+    "settling": ("Settling to 0.1% of the first phase step", "ss corners", 1),
+    "phase_margin": ("Phase margin, integrating phase", "every corner", 1),
+    "phase_margin_phi1": ("Phase margin, holding phase", "every corner", 1),
+    "cal_done": ("Reset release to cal_done", "every corner", 1),
+    "trim_range": ("Trim range at the input, signed", "every corner", 2),
+    "trim_drift": ("Trim step change from -40 to 85 C", "every corner", 2),
+    "trim_step_error": ("Trim step error, worst code transition", "tt, 20 mismatch samples", 2),
+    "supply_current": ("Supply current, filter mode", "tt", 0),
+    "noise": ("Input noise, estimate from .noise", "every corner", 1),
+    "model_gain": ("Model DC gain against the transistors'", "every corner", 3),
+    "model_offset": ("Model filter-mode offset at code 32 less the transistors'", "every corner", 3),
 }
 
 
@@ -64,16 +64,16 @@ def summary(entries):
 def table(values, run):
     lines = [f"Figures from the sign-off run {run}.", "",
              "| Parameter | Conditions | Min | Typ | Max | Unit | Netlist |", "|---|---|---|---|---|---|---|"]
-    for row, (parameter, conditions) in ROWS.items():
+    for row, (parameter, conditions, decimals) in ROWS.items():
         if row not in values:
             lines.append(f"| {parameter} | {conditions} | | | | | not in {run} |")
             continue
         least, typical, greatest = summary(values[row])
         unit = least[2]
         netlist = sorted({NETLISTS.get(entry[3], entry[3]) for entry in values[row]})
-        typical_text = f"{typical:.5g}" if typical is not None else ""
-        lines.append(f"| {parameter} | {conditions} | {least[1]:.5g} ({least[0]}) | {typical_text} | "
-                     f"{greatest[1]:.5g} ({greatest[0]}) | {unit} | {'; '.join(netlist)} |")
+        typical_text = f"{typical:.{decimals}f}" if typical is not None else ""
+        lines.append(f"| {parameter} | {conditions} | {least[1]:.{decimals}f} ({least[0]}) | {typical_text} | "
+                     f"{greatest[1]:.{decimals}f} ({greatest[0]}) | {unit} | {'; '.join(netlist)} |")
     return "\n".join(lines) + "\n"
 
 
