@@ -7,7 +7,7 @@ SIM_OUT := build/sim
 
 all: build
 
-build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds
+build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds
 
 build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	mkdir -p build/cosim
@@ -20,6 +20,10 @@ build/gds/cunis_core.gds: layout/cunis_core.py layout/draw.py
 build/gds/cunis_scnet.gds: layout/cunis_scnet.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON) layout/cunis_scnet.py $@
+
+build/gds/cunis_clockgen.gds: layout/cunis_clockgen.py layout/draw.py
+	mkdir -p build/gds
+	$(PYTHON) layout/cunis_clockgen.py $@
 
 # Verilator build for decks that restart the logic after a reset. The port headers are what
 # ngspice's vlnggen script would write.
@@ -38,9 +42,10 @@ build/cosim/cunis_cal.so: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	g++ --shared $(VERILATED)/verilator_shim.o $(VERILATED)/verilated.o $(VERILATED)/verilated_threads.o \
 	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
 
-plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds
+plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_scnet.gds doc/plots/scnet_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/cunis_clockgen.gds doc/plots/clockgen_layout.png
 
 # DATASHEET
 # The electrical table and the curves come from a whole sign-off run of signoff/cunis.toml (RUN),
@@ -115,6 +120,7 @@ unit:
 signoff: build
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff run signoff/scnet.toml -j $(JOBS)
+	signoff run signoff/clockgen.toml -j $(JOBS)
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 test: unit signoff

@@ -80,10 +80,4 @@ xp_feedback2_delay1 feedback2_delay1 phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.8
 xn_feedback2_delay2 feedback2 feedback2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long channel sets the non-overlap
 xp_feedback2_delay2 feedback2 feedback2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.25 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; long channel sets the non-overlap
 
-* WIRE-LOAD ESTIMATES
-cw_set1 set1 vss 2f
-cw_feedback1 feedback1 vss 2f
-cw_set2 set2 vss 2f
-cw_feedback2 feedback2 vss 2f
-
 .ends cunis_clockgen
