@@ -10,7 +10,7 @@ An OTA offset Vos appears at the input as (1 + C3/C1) Vos.
 | cunis_analog | spice/cunis_analog.spice | the blocks below, kit buffers on every logic line, estimated wire loads |
 | cunis_core | spice/cunis_core.spice | cunis_bias, cunis_trim_ref, cunis_ota and cunis_trim_dac, drawn in layout/cunis_core.py |
 | cunis_bias | spice/cunis_bias.spice | every bias from the 10 uA input |
-| cunis_trim_ref | spice/cunis_trim_ref.spice | 1/4 replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
+| cunis_trim_ref | spice/cunis_trim_ref.spice | full replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
 | cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
 | cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
 | cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 2.6 um NMOS), tie and output-reset switches, 0.67 pF of MIM load on out, drawn in layout/cunis_scnet.py |
@@ -38,11 +38,11 @@ The pins, the electrical characteristics and the calibration timing are given in
 
 The trim must cancel a threshold mismatch, which is a nearly fixed voltage, so the step referred
 to the OTA input is made proportional to 1/gm of the input pair times a fixed voltage.
-cunis_trim_ref is a quarter of the OTA front end: one input-pair finger a side, a quarter of the
-tail, and folding sources and cascodes at the OTA's current densities, so both replica drains sit
-at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken from 30 equal
+cunis_trim_ref is a full copy of the OTA front end: four input-pair fingers a side in common
+centroid, the tail, and folding sources and cascodes at the OTA's current densities, so both replica
+drains sit at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken from 30 equal
 res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
-47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
+188-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
 0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
 every corner (trim bench, extracted core). The replica devices keep their drains above their gates
 at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V at ss, -40 C
@@ -102,6 +102,24 @@ gain budget. The planted fault scnet_top_plate (one C1 unit's top plate on c3_to
 With C3 drawn as three units the row reads 0.9998.
 
 ![Network layout](plots/scnet_layout.png)
+
+### Clock generator
+
+layout/cunis_clockgen.py draws cunis_clockgen with the same primitives. One phase's half (clock
+inverter, NOR latch input, the phase and delayed-phase drivers and their complements, and the two
+long-channel inverters of the feedback delay) is drawn once and placed twice, so the latch and the
+delay chain are the same for both phases. The cross-links from each delayed phase into the other
+half's feedback delay run on met4 just under the phase pins, which leave on the top edge, the side
+that faces the network. Phase 1 takes vss on its third NOR input and phase 2 takes cal_en. The cell
+is 68.3 um x 34.7 um (2,371 um2).
+
+`signoff run signoff/clockgen.toml` ends SIGNOFF PASS: DRC and LVS are clean and the capacitance
+is extracted. Its rows drive the extracted network and read the non-overlap at half supply, phi1d
+falling to phi2 rising and phi2d falling to phi1 rising. Both are at least 0.5 ns. In the run of
+5f85418 they read 2.62 ns and 2.58 ns at ff_cold, 3.90 ns and 3.85 ns at tt, and 5.76 ns and
+5.70 ns at ss_hot.
+
+![Clock generator layout](plots/clockgen_layout.png)
 
 ### Calibration logic
 

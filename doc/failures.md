@@ -28,6 +28,12 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **Unequal replica cascodes drifted by 2.0%.** With unequal branch currents the two replica drains
   sat 9 to 24 mV apart, and output conductance turned that into drift. The cascodes are now sized to
   the same current density on each side.
+- **The replica pair's own offset spread the step by 16% sigma.** One 5 um finger a side has an
+  offset of roughly 4.5 mV sigma against the 30 mV between its gates (vref/30), and a 1/2 copy still
+  gave 12.9%. The replica is now a full copy of the OTA front end, four fingers a side in common
+  centroid with its tail, sources, cascodes and mirror scaled alike, and the DAC diode has 188 units
+  so that a unit still carries 1/188 of the difference current. Over the 20 samples at tt on the
+  schematic the step spreads by 8.8% sigma (run trim4_tt); a 3/4 copy gave 10.3% (run trim3_tt).
 - **DAC units had 0.04 to 0.07 V above saturation at -40 C.** The common cascode had 1 um a unit.
   It now has 4 um a unit, which gives about 0.1 V and cuts the systematic step error from 0.02 to
   0.005 steps.
