@@ -54,20 +54,32 @@ at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V a
 
 layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes
 build/gds/cunis_core.gds). `signoff run signoff/core.toml` ends SIGNOFF PASS: KLayout's and
-Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its own row,
-the trim range on the extracted core alone, reads 16.39 mV at ff_cold (worst of tt, ss_hot and
-ff_cold), and the planted fault core_pair_gate (one unit of the input pair with its gate on vref)
-is caught by LVS. The cell is 74,208 um2.
+Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its rows run on
+the extracted core alone. The trim range reads 16.15 mV at ff_cold (worst of tt, ss_hot and
+ff_cold), and the trim step spreads by 7.1% sigma over the 20 mismatch samples at tt, against 10%.
+The planted fault core_pair_gate (one unit of the input pair with its gate on vref) is caught by
+LVS. The cell is 140.4 um x 170.9 um (23,989 um2), 3.9 times its 6,189 um2 of diffusion.
 
-Devices sit in rows, each inside its own tap ring. Every row has a channel of met2 tracks below
-it for sources and drains and one above it for gates, and nets that leave a channel run on met3
-trunks. Matching follows the schematic's finger groups:
+The core stands in three columns, each a stack of rows with its own met3 trunks, and nets shared
+between columns meet on met2 tracks above the tallest one, where the ports leave on the top edge:
+
+- left, the trim reference (its divider of 30 resistors in one ring, joined end to end, then its
+  tail, pair, sources, cascodes and mirror) and the bias PMOS,
+- middle, the OTA, whose steering pairs, PMOS cascodes, two rows of folding sources and input
+  pair lie in adjacent rows, so fold_p and fold_n stay short, with the input pair near the top
+  pins of sum and vref,
+- right, beside the folding-node rows, the DAC with its cascodes above the unit block.
+
+Every row sits inside its own tap ring, with a channel of met2 tracks below it for sources and
+drains and one above it for gates. Matching follows the schematic's finger groups:
 
 - the OTA input pair in ABBA units of two fingers with a dummy at each end,
 - the folding sources in ABBA units over two rows, the mirror sinks in ABBA order,
-- the 111 DAC units (63 bits, the calibration unit and the 47-unit vdac diode) in a 14 x 8
-  array, every group point-symmetric about its centre,
-- the trim reference's pair between dummies, its folding sources and mirror sinks interleaved.
+- the 252 DAC units (63 bits, the calibration unit and the 188-unit vdac diode) in one ringed
+  block on a 126 x 2 grid, every group point-symmetric about its centre, with a substrate tap
+  down the middle of each pair of columns,
+- the trim reference's pair of four fingers a side in ABBA order between dummies, its folding
+  sources over two rows and its mirror sinks interleaved.
 
 ![Core layout](plots/core_layout.png)
 

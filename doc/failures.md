@@ -34,6 +34,16 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   centroid with its tail, sources, cascodes and mirror scaled alike, and the DAC diode has 188 units
   so that a unit still carries 1/188 of the difference current. Over the 20 samples at tt on the
   schematic the step spreads by 8.8% sigma (run trim4_tt); a 3/4 copy gave 10.3% (run trim3_tt).
+- **Contacts snapped to the wrong size in the compact core (ct.1_b, ct.2, li.5).** Fingers of
+  5.675 um put the contact centres 2.5 nm off the 5 nm grid. The bias row now uses 11.35 um
+  fingers, whose half-width is on the grid.
+- **DAC units too far from a substrate tap (Magic LU.2).** In the 126 x 2 unit block the 40 um
+  shared-source strips had taps only in the outer ring, more than 15 um away. A tap strip now runs
+  down the middle of each pair of columns, with the sources contacted on both sides, and its
+  implant is extended to merge with the ring's (psdm.1).
+- **Column wells 1.14 um apart (nwell.2a).** Narrowing the trim reference's sink row brought the
+  left column's PMOS wells too close to the middle column's, so the columns are placed 0.2 um
+  further apart.
 - **DAC units had 0.04 to 0.07 V above saturation at -40 C.** The common cascode had 1 um a unit.
   It now has 4 um a unit, which gives about 0.1 V and cuts the systematic step error from 0.02 to
   0.005 steps.
