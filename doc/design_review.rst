@@ -290,18 +290,19 @@ from the extracted core, with the run named.
      - The core's floor plan is mostly empty: 173.6 um x 427.6 um for 3,267 um2 of
        diffusion (4.4%), with long met3 trunks on the folding nodes and sum.
      - minor
-     - Redrawn in three columns (trim reference and bias, OTA, DAC) on 140.4 um x 170.9 um,
-       23,989 um2 for 6,189 um2 of diffusion (3.9 times), with the folding-node rows adjacent
-       and the DAC beside them.
+     - Redrawn in three columns (trim reference, OTA, DAC with the bias PMOS) on 124.4 um x
+       143.0 um, 17,787 um2 for 3,378 um2 of diffusion (5.3 times), with the folding-node rows
+       adjacent and the DAC beside them.
      - the layout plot and the core's area in the datasheet; signoff/core.toml
    * - R33
      - The trim reference's own offset spreads the step by 16% sigma over the mismatch
        run, and the range falls to 11.8 mV in the worst of 20 samples.
      - serious
-     - Attempt 4: the replica is a full copy of the OTA front end, four fingers a side in
-       common centroid at the OTA's current density, with a 188-unit DAC diode. The step
-       spreads by 8.8% sigma on the schematic (3/4 copy 10.3%) and by 7.1% on the extracted
-       core; the supply rises by about 190 uA.
+     - Attempt 4: a full copy of the OTA front end spread the step by 8.8% on the schematic
+       but drew 520 uA at tt against 550 uA. Kept: the quarter copy's currents with a pair of
+       four 5 um x 2 um fingers a side in ABBA order at the OTA finger's current per square,
+       4.2% on the schematic and 8.0% on the extracted core (signoff/core.toml), with the
+       drift row at 0.71 to 1.05% on the schematic.
      - row trim_step_spread in signoff/core.toml (sigma/mean, 20 samples, at most 0.10)
 
 The signed-off channel was then read again, with a clean clone's CI run, the offset waveforms

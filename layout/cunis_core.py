@@ -86,6 +86,7 @@ def unit_array(grid, w=0.5, l=20):
 
     Each column's drains run out sideways on met1 to met2 lines of their own, one a net.
     """
+    grid = [[net or "vss" for net in line] for line in grid]
     rows, columns = len(grid), len(grid[0])
     side = 2 * 0.29 + l
     span = 2 * side + 2 * 0.27 + RING
@@ -215,36 +216,28 @@ def join(d, floors, tops, ports):
 # CORE
 
 PORTS = {"vdd", "vss", "ibias", "vref", "sum", "out", "cal_en"} | {f"trim{bit}" for bit in range(6)}
-UNITS = {"unit5": 32, "unit4": 16, "unit3": 8, "unit2": 4, "unit1": 2, "unit0": 1, "unit_cal": 1, "diode": 188}
+UNITS = {"unit5": 32, "unit4": 16, "unit3": 8, "unit2": 4, "unit1": 2, "unit0": 1, "unit_cal": 1, "diode": 47}
 
 
 def reference(floor, left):
     taps = ["vref", "vlow"] + [f"div{index}" for index in range(2, 30)] + ["vss"]
     floor.block("res", "vss", *divider(taps), left=left)
-    floor.row("nfet", [stack("ref_tail", "ibias", "vss", 16, 5.31, 1)], "vss", left=left)
-    floor.row("nfet_lvt", [dummy(5, 0.5, "vss"),
+    floor.row("nfet", [stack("ref_tail", "ibias", "vss", 4, 5.31, 1)], "vss", left=left)
+    floor.row("nfet_lvt", [dummy(5, 2, "vss"),
                            shared("ref_tail", [("fold_high", "vref"), ("fold_low", "vlow"),
-                                               ("fold_low", "vlow"), ("fold_high", "vref")], 5, 0.5),
-                           dummy(5, 0.5, "vss")], "vss", left=left)
-    floor.row("nfet", [stack("ref_mirror", "vcn", "ref_sink_in", 4, 4, 0.5),
-                       stack("vdac", "vcn", "ref_sink_out", 4, 4, 0.5),
+                                               ("fold_low", "vlow"), ("fold_high", "vref")], 5, 2),
+                           dummy(5, 2, "vss")], "vss", left=left)
+    floor.row("nfet", [stack("ref_mirror", "vcn", "ref_sink_in", 1, 4, 0.5),
+                       stack("vdac", "vcn", "ref_sink_out", 1, 4, 0.5),
                        shared("vss", [("ref_sink_in", "ref_mirror"), ("ref_sink_out", "ref_mirror"),
-                                      ("ref_sink_out", "ref_mirror"), ("ref_sink_in", "ref_mirror")], 6, 2)],
+                                      ("ref_sink_out", "ref_mirror"), ("ref_sink_in", "ref_mirror")], 1.5, 2)],
               "vss", left=left)
-    for _ in range(2):
-        floor.row("pfet", [shared("vdd", [("fold_high", "vbp"), ("fold_low", "vbp"), ("fold_low", "vbp"),
-                                          ("fold_high", "vbp")] * 3 + [("fold_high", "vbp"), ("fold_low", "vbp")],
-                                  12.5, 1)], "vdd", left=left)
-    floor.row("pfet", [stack("ref_mirror", "vcp", "fold_high", 8, 8.65, 0.5),
-                       stack("vdac", "vcp", "fold_low", 16, 9.3, 0.5)], "vdd", left=left)
-    floor.row("pfet", [
-        stack("cp_x", "vcp", "vdd", 1, 0.7, 0.5),
-        stack("vcp", "vcp", "cp_x", 1, 11.35, 0.5),
-        stack("bp_x", "vbp", "vdd", 4, 7, 1),
-        stack("vbp", "vcp", "bp_x", 2, 11.35, 0.5),
-        stack("cn_x", "vbp", "vdd", 2, 7, 1),
-        stack("vcn", "vcp", "cn_x", 1, 11.35, 0.5),
-    ], "vdd", left=left)
+    # folding sources over two rows, each side's centroid in the middle of the pair of rows
+    high, low = ("fold_high", "vbp"), ("fold_low", "vbp")
+    for units in ([high, low, low, high, high, low, low], [low, high, high, low, low, high, high]):
+        floor.row("pfet", [shared("vdd", units, 6.25, 1)], "vdd", left=left)
+    floor.row("pfet", [stack("ref_mirror", "vcp", "fold_high", 2, 8.65, 0.5),
+                       stack("vdac", "vcp", "fold_low", 6, 6.2, 0.5)], "vdd", left=left)
 
 
 def amplifier(floor, left):
@@ -254,7 +247,6 @@ def amplifier(floor, left):
         shared("vss", [("sink_p", "mirror"), ("sink_n", "mirror"), ("sink_n", "mirror"), ("sink_p", "mirror")], 3, 0.5),
     ], "vss", left=left)
     logic = [f"trim{bit}" for bit in range(5, -1, -1)] + ["cal_en"]
-    floor.row("pfet", [stack(f"{net}_b", net, "vdd", 1, 0.84, 0.15) for net in logic], "vdd", left=left)
 
     # steering pairs and their inverters, next to the folding nodes
     steering = []
@@ -287,22 +279,34 @@ def amplifier(floor, left):
 
 
 def converter(floor, left):
-    # The 64 units of the bits and the calibration and the 188 units of the vdac diode share one
-    # common-centroid array, so that gradients cancel in every bit's ratio to the diode.
-    floor.block("nfet", "vss", *unit_array(centroid(UNITS, 126, 2)), left=left)
-    floor.row("nfet", [stack("vdac", "vcn", "diode", 47, 8, 0.5), stack("bit5", "vcn", "unit5", 16, 8, 0.5)],
-              "vss", left=left)
-    floor.row("nfet", [stack("vdac", "vcn", "diode", 47, 8, 0.5), stack("bit4", "vcn", "unit4", 8, 8, 0.5),
+    # The 64 units of the bits and the calibration and the 47 units of the vdac diode share one
+    # common-centroid array, so that gradients cancel in every bit's ratio to the diode. Its one
+    # spare place, next to the centre, holds a dummy unit.
+    floor.block("nfet", "vss", *unit_array(centroid(UNITS, 56, 2)), left=left)
+    floor.row("nfet", [stack("vdac", "vcn", "diode", 47, 4, 0.5)], "vss", left=left)
+    floor.row("nfet", [stack("bit5", "vcn", "unit5", 16, 8, 0.5), stack("bit4", "vcn", "unit4", 8, 8, 0.5),
                        stack("bit3", "vcn", "unit3", 4, 8, 0.5), stack("bit2", "vcn", "unit2", 2, 8, 0.5),
                        stack("bit1", "vcn", "unit1", 1, 8, 0.5), stack("bit0", "vcn", "unit0", 1, 4, 0.5),
                        stack("cal", "vcn", "unit_cal", 1, 4, 0.5)], "vss", left=left)
+
+    # the steering inverters' PMOS and the bias PMOS fill the column above the DAC
+    logic = [f"trim{bit}" for bit in range(5, -1, -1)] + ["cal_en"]
+    floor.row("pfet", [stack(f"{net}_b", net, "vdd", 1, 0.84, 0.15) for net in logic], "vdd", left=left)
+    floor.row("pfet", [
+        stack("cp_x", "vcp", "vdd", 1, 0.7, 0.5),
+        stack("vcp", "vcp", "cp_x", 1, 11.35, 0.5),
+        stack("bp_x", "vbp", "vdd", 4, 7, 1),
+        stack("vbp", "vcp", "bp_x", 2, 11.35, 0.5),
+        stack("cn_x", "vbp", "vdd", 2, 7, 1),
+        stack("vcn", "vcp", "cn_x", 1, 11.35, 0.5),
+    ], "vdd", left=left)
 
 
 COLUMNS = (reference, amplifier, converter)
 
 
 def core(d):
-    # 140.4 x 170.9 um, 23,989 um2 over 6,189 um2 of diffusion: reference and bias, OTA, DAC side by side
+    # 124.4 x 143.0 um, 17,787 um2 over 3,378 um2 of diffusion: reference, OTA, DAC and bias side by side
     # A trial drawing finds the nets in more than one column, which need a trunk in each.
     probe = Drawing("probe")
     owners = {}

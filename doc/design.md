@@ -10,7 +10,7 @@ An OTA offset Vos appears at the input as (1 + C3/C1) Vos.
 | cunis_analog | spice/cunis_analog.spice | the blocks below, kit buffers on every logic line, estimated wire loads |
 | cunis_core | spice/cunis_core.spice | cunis_bias, cunis_trim_ref, cunis_ota and cunis_trim_dac, drawn in layout/cunis_core.py |
 | cunis_bias | spice/cunis_bias.spice | every bias from the 10 uA input |
-| cunis_trim_ref | spice/cunis_trim_ref.spice | full replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
+| cunis_trim_ref | spice/cunis_trim_ref.spice | quarter replica of the OTA front end with its gates vref/30 apart, which sets the DAC unit current |
 | cunis_ota | spice/cunis_ota.spice | folded cascode, nfet_01v8_lvt input pair, single-ended output |
 | cunis_trim_dac | spice/cunis_trim_dac.spice | 63 binary-weighted units of 0.5 um x 20 um under common cascodes, steered between the folding nodes, and the calibration unit |
 | cunis_scnet | spice/cunis_scnet.spice | C1 = 3, C3 = 2 and C2 = 15 units of cap_mim_m3_1, transmission gates with dummies on sum (half-size PMOS, 2.6 um NMOS), tie and output-reset switches, 0.67 pF of MIM load on out, drawn in layout/cunis_scnet.py |
@@ -38,11 +38,13 @@ The pins, the electrical characteristics and the calibration timing are given in
 
 The trim must cancel a threshold mismatch, which is a nearly fixed voltage, so the step referred
 to the OTA input is made proportional to 1/gm of the input pair times a fixed voltage.
-cunis_trim_ref is a full copy of the OTA front end: four input-pair fingers a side in common
-centroid, the tail, and folding sources and cascodes at the OTA's current densities, so both replica
-drains sit at the folding-node voltage. Its gates sit at vref and vref - vref/30, taken from 30 equal
+cunis_trim_ref is a quarter of the OTA front end: a quarter of the tail, and folding sources and
+cascodes at the OTA's current densities, so both replica drains sit at the folding-node voltage.
+Its pair has four fingers a side of 5 um x 2 um in ABBA order, each at the OTA finger's current per
+square, so its gm per current tracks the OTA's while 40 um2 a side keeps the pair's own offset
+small against the step. Its gates sit at vref and vref - vref/30, taken from 30 equal
 res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
-188-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
+47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
 0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
 every corner (trim bench, extracted core). The replica devices keep their drains above their gates
 at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V at ss, -40 C
@@ -55,31 +57,32 @@ at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V a
 layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes
 build/gds/cunis_core.gds). `signoff run signoff/core.toml` ends SIGNOFF PASS: KLayout's and
 Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its rows run on
-the extracted core alone. The trim range reads 16.15 mV at ff_cold (worst of tt, ss_hot and
-ff_cold), and the trim step spreads by 7.1% sigma over the 20 mismatch samples at tt, against 10%.
-The planted fault core_pair_gate (one unit of the input pair with its gate on vref) is caught by
-LVS. The cell is 140.4 um x 170.9 um (23,989 um2), 3.9 times its 6,189 um2 of diffusion.
+the extracted core alone. The trim range reads 16.45 to 16.57 mV at tt, ss_hot and ff_cold, and
+the trim step spreads by 8.0% sigma over the 20 mismatch samples at tt, against 10%. The planted
+fault core_pair_gate (one unit of the input pair with its gate on vref) is caught by LVS. The cell
+is 124.4 um x 143.0 um (17,787 um2), 5.3 times its 3,378 um2 of diffusion.
 
 The core stands in three columns, each a stack of rows with its own met3 trunks, and nets shared
 between columns meet on met2 tracks above the tallest one, where the ports leave on the top edge:
 
-- left, the trim reference (its divider of 30 resistors in one ring, joined end to end, then its
-  tail, pair, sources, cascodes and mirror) and the bias PMOS,
+- left, the trim reference: its divider of 30 resistors in one ring, joined end to end, then its
+  tail, pair, mirror, sources and cascodes,
 - middle, the OTA, whose steering pairs, PMOS cascodes, two rows of folding sources and input
   pair lie in adjacent rows, so fold_p and fold_n stay short, with the input pair near the top
   pins of sum and vref,
-- right, beside the folding-node rows, the DAC with its cascodes above the unit block.
+- right, beside the folding-node rows, the DAC units with their cascodes above them, then the
+  PMOS of the steering inverters and the bias PMOS.
 
 Every row sits inside its own tap ring, with a channel of met2 tracks below it for sources and
 drains and one above it for gates. Matching follows the schematic's finger groups:
 
 - the OTA input pair in ABBA units of two fingers with a dummy at each end,
 - the folding sources in ABBA units over two rows, the mirror sinks in ABBA order,
-- the 252 DAC units (63 bits, the calibration unit and the 188-unit vdac diode) in one ringed
-  block on a 126 x 2 grid, every group point-symmetric about its centre, with a substrate tap
-  down the middle of each pair of columns,
+- the 111 DAC units (63 bits, the calibration unit and the 47-unit vdac diode) and one dummy
+  unit in one ringed block on a 56 x 2 grid, every group point-symmetric about its centre, with a
+  substrate tap between the two columns,
 - the trim reference's pair of four fingers a side in ABBA order between dummies, its folding
-  sources over two rows and its mirror sinks interleaved.
+  sources over two rows with each side's centroid between them, and its mirror sinks interleaved.
 
 ![Core layout](plots/core_layout.png)
 

@@ -28,16 +28,19 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **Unequal replica cascodes drifted by 2.0%.** With unequal branch currents the two replica drains
   sat 9 to 24 mV apart, and output conductance turned that into drift. The cascodes are now sized to
   the same current density on each side.
-- **The replica pair's own offset spread the step by 16% sigma.** One 5 um finger a side has an
-  offset of roughly 4.5 mV sigma against the 30 mV between its gates (vref/30), and a 1/2 copy still
-  gave 12.9%. The replica is now a full copy of the OTA front end, four fingers a side in common
-  centroid with its tail, sources, cascodes and mirror scaled alike, and the DAC diode has 188 units
-  so that a unit still carries 1/188 of the difference current. Over the 20 samples at tt on the
-  schematic the step spreads by 8.8% sigma (run trim4_tt); a 3/4 copy gave 10.3% (run trim3_tt).
+- **The replica pair's own offset spread the step by 16% sigma.** One 5 um x 0.5 um finger a
+  side has an offset of roughly 4.5 mV sigma against the 30 mV between its gates (vref/30), and a
+  1/2 copy still gave 12.9%. A full copy of the OTA front end (four such fingers a side) brought
+  the spread to 8.8% on the schematic (run trim4_tt, 3/4 copy 10.3% in run trim3_tt) but drew
+  520 uA in the extracted channel at tt against 550 uA. The replica now keeps the quarter copy's
+  currents and has four fingers a side of 5 um x 2 um, each at the OTA finger's current per
+  square, so gm per current still tracks the OTA's. On the schematic at tt the step spreads by
+  4.2% sigma (run varb4_tt; one 10 um x 1 um finger a side gave 8.9%, run varb_tt), and the
+  nominal drift between -40 and 85 C falls to 0.71 to 1.05% at the five corners (run varb4_corners).
 - **Contacts snapped to the wrong size in the compact core (ct.1_b, ct.2, li.5).** Fingers of
   5.675 um put the contact centres 2.5 nm off the 5 nm grid. The bias row now uses 11.35 um
   fingers, whose half-width is on the grid.
-- **DAC units too far from a substrate tap (Magic LU.2).** In the 126 x 2 unit block the 40 um
+- **DAC units too far from a substrate tap (Magic LU.2).** In the column-pair unit block the 40 um
   shared-source strips had taps only in the outer ring, more than 15 um away. A tap strip now runs
   down the middle of each pair of columns, with the sources contacted on both sides, and its
   implant is extended to merge with the ring's (psdm.1).
