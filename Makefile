@@ -42,10 +42,16 @@ build/cosim/cunis_cal.so: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	g++ --shared $(VERILATED)/verilator_shim.o $(VERILATED)/verilated.o $(VERILATED)/verilated_threads.o \
 	  $(VERILATED)/Vlng__ALL.a -pthread -o $@
 
-plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds
+FLOW_GDS := build/flow/results/sky130hd/cunis_cal/base/6_final.gds
+
+$(FLOW_GDS): rtl/cunis_cal.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds $(FLOW_GDS)
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_scnet.gds doc/plots/scnet_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_clockgen.gds doc/plots/clockgen_layout.png
+	$(PYTHON) tools/plot_layout.py $(FLOW_GDS) doc/plots/cal_layout.png
 
 # DATASHEET
 # The electrical table and the curves come from a whole sign-off run of signoff/cunis.toml (RUN),
