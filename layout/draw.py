@@ -156,8 +156,11 @@ class Floor:
         self.y += 0.5 + len(nets) * TRACK + 0.2
         return places
 
-    def row(self, kind, groups, body):
-        """One ringed row: fet groups (w, l, sd_nets, gate_nets), or for kind "res" (length, nets, width)."""
+    def row(self, kind, groups, body, left=1.0):
+        """One ringed row: fet groups (w, l, sd_nets, gate_nets), or for kind "res" (length, nets, width).
+
+        left is the x of the ring's inner edge, so that a narrow row can be centred under a wider one.
+        """
         d = self.d
         resistors = kind == "res"
         gap = 1.0 if resistors else 0.45
@@ -170,7 +173,7 @@ class Floor:
             height = max(w for w, *_ in groups) + 0.22 + 0.33
             bottom_nets = [body] + [net for _, _, sds, _ in groups for net in sds]
         count = len(set(bottom_nets))
-        x1, y1 = 1.0, self.y + 0.5 + count * TRACK + 0.2 + 0.4 + RING
+        x1, y1 = left, self.y + 0.5 + count * TRACK + 0.2 + 0.4 + RING
         x0, y0 = x1 + gap, y1 + gap
         down, up = [], []
         for group in groups:
@@ -194,10 +197,10 @@ class Floor:
             self._channel([net for _, _, net in up], up)
         self.right = max(self.right, x2 + RING)
 
-    def trunks(self, ports, pins=None, order=None):
+    def trunks(self, ports, pins=None, order=None, start=1.0):
         """met3 trunk for every net in more than one channel or at a port, each near its stubs.
 
-        With order, the trunks stand side by side in that order from the left edge instead.
+        With order, the trunks stand side by side in that order from x = start instead.
         """
         d = self.d
         spans = {}
@@ -212,7 +215,7 @@ class Floor:
                 place[net] = last = max(wanted[net], last + 0.8)
         else:
             for net in sorted(nets, key=lambda net: (order.index(net) if net in order else len(order), net)):
-                place[net] = last = max(1.0, last + 0.8)
+                place[net] = last = max(start, last + 0.8)
         for net, x in place.items():
             ys = [track[1] for track in self.tracks if track[0] == net]
             high = top if net in ports else max(ys)

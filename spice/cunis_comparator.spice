@@ -53,10 +53,4 @@ xn_reset_b outn outp reset_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xp_reset_a outn reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the set side
 xp_reset_b outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the set side
 
-* WIRE-LOAD ESTIMATES
-cw_latch_n latch_n vss 2f
-cw_latch_p latch_p vss 2f
-cw_node_p node_p vss 2f
-cw_node_n node_n vss 2f
-
 .ends cunis_comparator

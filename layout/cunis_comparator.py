@@ -1,0 +1,86 @@
+import sys
+
+from draw import Drawing, Floor, dummy, group_width, stack
+
+# MIRROR
+# Every device on the left of a row has its twin on the right, drawn in reverse with these nets swapped.
+TWINS = {"node_p": "node_n", "latch_n": "latch_p", "latch_n_b": "latch_p_b", "set_b": "reset_b",
+         "set_mid": "reset_mid", "outp": "outn", "inp": "inn"}
+TWINS.update({value: key for key, value in TWINS.items()})
+
+PORTS = {"vdd", "vss", "inp", "inn", "clk", "outp"}
+
+# TRUNKS
+# Left to right, each net's twin at the mirror place about the cell's axis. The strobe runs on the
+# axis between the supplies, so that it couples alike into both sides, and the tail, which has no
+# twin, takes the outer edge.
+TRUNKS = ["tail", "set_b", "latch_n_b", "outp", "latch_n", "node_p", "inp", "vdd", "clk",
+          "vss", "inn", "node_n", "latch_p", "outn", "latch_p_b", "reset_b"]
+
+
+def twin(group):
+    w, l, sd_nets, gate_nets = group
+    return (w, l, [TWINS.get(net, net) for net in reversed(sd_nets)], [TWINS.get(net, net) for net in reversed(gate_nets)])
+
+
+def mirrored(left):
+    """Left half from the edge to the axis, then the right half as its twin."""
+    return left + [twin(group) for group in reversed(left)]
+
+
+def shared(source, units, w, l):
+    """Two fingers a unit around its own drain, sources shared: units is a list of (drain, gate)."""
+    columns, gates = [source], []
+    for drain, gate in units:
+        columns += [drain, source]
+        gates += [gate, gate]
+    return (w, l, columns, gates)
+
+
+def row_width(groups):
+    return sum(group_width(w, l, len(gates)) for w, l, _, gates in groups) + 0.8 * (len(groups) - 1) + 0.9
+
+
+# COMPARATOR ROWS
+
+def comparator(d):
+    floor = Floor(d)
+
+    # LATCH ROWS
+    # The output inverters and the set-reset latch sit beside the cross-coupled pairs, each side
+    # loading its own latch node alike.
+    nmos = mirrored([
+        (1, 0.15, ["vss", "set_mid", "outp"], ["set_b", "outn"]),
+        stack("set_b", "latch_n_b", "vss", 1, 1, 0.15),
+        stack("latch_n_b", "latch_n", "vss", 1, 1.5, 0.15),
+        dummy(4, 0.5, "vss"),
+        (4, 0.5, ["node_p", "latch_n"], ["latch_p"]),
+    ])
+    pmos = mirrored([
+        (1, 0.15, ["vdd", "outp", "vdd"], ["set_b", "outn"]),
+        stack("set_b", "latch_n_b", "vdd", 1, 2, 0.15),
+        stack("latch_n_b", "latch_n", "vdd", 1, 0.42, 0.15),
+        (1, 0.15, ["node_p", "vdd", "latch_n"], ["clk", "clk"]),
+        (2, 0.5, ["vdd", "latch_n"], ["latch_p"]),
+    ])
+    full = max(row_width(nmos), row_width(pmos))
+
+    # TAIL AND INPUT PAIR
+    # The pair is one diffusion in ABBA order, two fingers a unit, with the tail centred below it.
+    tail = [stack("tail", "clk", "vss", 1, 4, 0.15)]
+    pair = [dummy(12, 0.5, "vss"),
+            shared("tail", [("node_p", "inp"), ("node_n", "inn"), ("node_n", "inn"), ("node_p", "inp")], 12, 0.5),
+            dummy(12, 0.5, "vss")]
+    for kind, groups, body in (("nfet", tail, "vss"), ("nfet_lvt", pair, "vss"),
+                               ("nfet", nmos, "vss"), ("pfet", pmos, "vdd")):
+        floor.row(kind, groups, body, left=1.0 + round((full - row_width(groups)) / 2, 2))
+
+    axis = 1.0 + full / 2
+    return floor.trunks(PORTS, order=TRUNKS, start=round(axis - 0.8 * TRUNKS.index("clk"), 2))
+
+
+if __name__ == "__main__":
+    drawing = Drawing("cunis_comparator")
+    width, height = comparator(drawing)
+    drawing.box("boundary", 0, 0, width, height)
+    drawing.write(sys.argv[1])
