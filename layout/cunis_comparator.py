@@ -44,7 +44,6 @@ def row_width(groups):
 # COMPARATOR ROWS
 
 def comparator(d):
-    floor = Floor(d)
 
     # LATCH ROWS
     # The output inverters and the set-reset latch sit beside the cross-coupled pairs, each side
@@ -66,16 +65,18 @@ def comparator(d):
     full = max(row_width(nmos), row_width(pmos))
 
     # TAIL AND INPUT PAIR
-    # The pair is one diffusion in ABBA order, two fingers a unit, with the tail centred below it.
-    tail = [stack("tail", "clk", "vss", 1, 4, 0.15)]
-    pair = [dummy(12, 0.5, "vss"),
-            shared("tail", [("node_p", "inp"), ("node_n", "inn"), ("node_n", "inn"), ("node_p", "inp")], 12, 0.5),
-            dummy(12, 0.5, "vss")]
+    # Each half of the pair is one diffusion of four units, two fingers a unit around its own drain,
+    # mirrored about the axis like the latch rows. Twin nets then share their track heights and
+    # the clock and tail couple alike into both sides. The tail's two fingers straddle the axis.
+    tail = [stack("tail", "clk", "vss", 2, 1.5, 0.15)]
+    pair = mirrored([dummy(12, 0.5, "vss"), shared("tail", [("node_p", "inp")] * 4, 12, 0.5)])
+
+    axis = 1.0 + full / 2
+    floor = Floor(d, twins=dict(zip(TRUNKS[1:7], reversed(TRUNKS[10:]))), axis=axis)
     for kind, groups, body in (("nfet", tail, "vss"), ("nfet_lvt", pair, "vss"),
                                ("nfet", nmos, "vss"), ("pfet", pmos, "vdd")):
         floor.row(kind, groups, body, left=1.0 + round((full - row_width(groups)) / 2, 2))
 
-    axis = 1.0 + full / 2
     return floor.trunks(PORTS, order=TRUNKS, start=round(axis - 0.8 * TRUNKS.index("clk"), 2))
 
 

@@ -38,6 +38,16 @@ class Drawing:
         self.layout.write(path)
 
 
+class Sketch:
+    """Stands in for a Drawing where only the places of stubs are wanted."""
+
+    def box(self, *args):
+        pass
+
+    def centred(self, *args):
+        pass
+
+
 # CONTACT STACKS
 
 def via1(d, x, y):
@@ -137,23 +147,46 @@ TRACK = 0.6
 
 
 class Floor:
-    def __init__(self, d):
+    def __init__(self, d, twins=None, axis=None):
+        """twins maps a net whose trunk stands left of the vertical line x = axis to its mirror net."""
         self.d = d
         self.y = 0.0
         self.right = 0.0
         self.tracks = []            # (net, y, xmin, xmax)
+        self.twins = twins or {}
+        self.axis = axis
+
+    def _slots(self, nets, stubs):
+        """One track height a net, shared by twins whose stubs lie on their own halves of the axis."""
+        lefts = {right: left for left, right in self.twins.items()}
+        slots, taken = [], set()
+        for net in nets:
+            if net in taken:
+                continue
+            left, right = (net, self.twins[net]) if net in self.twins else (lefts.get(net), net)
+            if left in nets and right in nets and not {left, right} & taken:
+                xs = [x for x, _, name in stubs if name == left]
+                others = [x for x, _, name in stubs if name == right]
+                if max(xs) < self.axis - 0.3 and min(others) > self.axis + 0.3:
+                    slots.append([left, right])
+                    taken.update((left, right))
+                    continue
+            slots.append([net])
+            taken.add(net)
+        return slots
 
     def _channel(self, nets, stubs):
         d = self.d
         nets = sorted(set(nets))
-        places = {net: self.y + 0.5 + index * TRACK for index, net in enumerate(nets)}
+        slots = self._slots(nets, stubs)
+        places = {net: self.y + 0.5 + index * TRACK for index, slot in enumerate(slots) for net in slot}
         for net in nets:
             xs = [x for x, _, other in stubs if other == net]
             self.tracks.append([net, places[net], min(xs) - 0.2, max(xs) + 0.2])
         for x, y, net in stubs:
             d.box("met1", x - 0.115, y, x + 0.115, places[net])
             via1(d, x, places[net])
-        self.y += 0.5 + len(nets) * TRACK + 0.2
+        self.y += 0.5 + len(slots) * TRACK + 0.2
         return places
 
     def row(self, kind, groups, body, left=1.0):
@@ -173,6 +206,8 @@ class Floor:
             height = max(w for w, *_ in groups) + 0.22 + 0.33
             bottom_nets = [body] + [net for _, _, sds, _ in groups for net in sds]
         count = len(set(bottom_nets))
+        if self.twins and not resistors:
+            count = len(self._slots(sorted(set(bottom_nets)), self._sketch(groups, kind, left + gap) + [(left - RING / 2, 0, body)]))
         x1, y1 = left, self.y + 0.5 + count * TRACK + 0.2 + 0.4 + RING
         x0, y0 = x1 + gap, y1 + gap
         down, up = [], []
@@ -196,6 +231,15 @@ class Floor:
         if up:
             self._channel([net for _, _, net in up], up)
         self.right = max(self.right, x2 + RING)
+
+    def _sketch(self, groups, kind, x0):
+        """Source and drain stubs of a row of fet groups, found without drawing them."""
+        stubs = []
+        for group in groups:
+            found, used, _ = finger_row(Sketch(), x0, 0.0, kind, *group)
+            stubs += [(x, y, net) for x, y, net, way in found if way == "down"]
+            x0 += used + 0.8
+        return stubs
 
     def trunks(self, ports, pins=None, order=None, start=1.0):
         """met3 trunk for every net in more than one channel or at a port, each near its stubs.

@@ -1,19 +1,33 @@
 .subckt cunis_comparator vdd vss inp inn clk outp
 
 * TAIL
-xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; strong enough that the pair sets the current
+xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; sets when the decision falls in the kickback, see below
 
 * INPUT PAIR
-* Each side is four separate fingers, 24 um2 in all, so that the kit's mismatch model draws one
-* sample a finger. The pair alone then gives about 2.2 mV of offset sigma with the larger lvt slope.
+* Each side is eight separate fingers, 48 um2 in all, so that the kit's mismatch model draws one
+* sample a finger. The pair alone then gives about 1.0 mV of offset sigma.
+* When the tail falls the pair's channel forms and takes some 80 fC from each gate. The reference
+* side (50 Ohm, 1 pF) dips and recovers within 0.2 ns, while the OTA output (2 Meg, 6.7 pF) keeps
+* its share. A decision taken during the dip favours inp and one taken after it favours inn. The
+* tail width places the decision where the two cancel at tt (4 um gave -3.1 mV, 2 um +2.9 mV).
+* The balance moves with the corner, to +4.2 mV at ss_hot and -5.0 mV at ff_cold. A longer, narrower
+* pair of the same area kicks back more, because its channel charge grows with L.
 xn_in_p0 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_p1 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_p2 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_p3 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_p4 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_p5 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_p6 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_p7 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_n0 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_n1 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_n2 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_n3 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_n4 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_n5 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_n6 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
+xn_in_n7 node_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 
 * LATCH
 * latch_n falls when inp is above inn.
