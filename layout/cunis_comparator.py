@@ -12,10 +12,10 @@ PORTS = {"vdd", "vss", "inp", "inn", "clk", "outp"}
 
 # TRUNKS
 # Left to right, each net's twin at the mirror place about the cell's axis. The strobe runs on the
-# axis between the supplies, so that it couples alike into both sides, and the tail, which has no
-# twin, takes the outer edge.
-TRUNKS = ["tail", "set_b", "latch_n_b", "outp", "latch_n", "node_p", "inp", "vdd", "clk",
+# axis between the supplies, so that it couples alike into both sides.
+TRUNKS = ["set_b", "latch_n_b", "outp", "latch_n", "node_p", "inp", "vdd", "clk",
           "vss", "inn", "node_n", "latch_p", "outn", "latch_p_b", "reset_b"]
+LEFT = {net: TWINS[net] for net in TRUNKS[:TRUNKS.index("vdd")]}
 
 
 def twin(group):
@@ -67,17 +67,33 @@ def comparator(d):
     # TAIL AND INPUT PAIR
     # Each half of the pair is one diffusion of four units, two fingers a unit around its own drain,
     # mirrored about the axis like the latch rows. Twin nets then share their track heights and
-    # the clock and tail couple alike into both sides. The tail's two fingers straddle the axis.
-    tail = [stack("tail", "clk", "vss", 2, 1.5, 0.15)]
-    pair = mirrored([dummy(12, 0.5, "vss"), shared("tail", [("node_p", "inp")] * 4, 12, 0.5)])
+    # the clock couples alike into both sides. The tail's two fingers sit on the axis between the
+    # halves, in the pair's row and threshold, so that the tail needs no trunk.
+    half = [dummy(12, 0.5, "vss"), shared("tail", [("node_p", "inp")] * 4, 12, 0.5)]
+    pair = half + [stack("tail", "clk", "vss", 2, 1.4, 0.15)] + [twin(group) for group in reversed(half)]
 
     axis = 1.0 + full / 2
-    floor = Floor(d, twins=dict(zip(TRUNKS[1:7], reversed(TRUNKS[10:]))), axis=axis)
-    for kind, groups, body in (("nfet", tail, "vss"), ("nfet_lvt", pair, "vss"),
-                               ("nfet", nmos, "vss"), ("pfet", pmos, "vdd")):
+    floor = Floor(d, twins=LEFT, axis=axis)
+    for kind, groups, body in (("nfet_lvt", pair, "vss"), ("nfet", nmos, "vss"), ("pfet", pmos, "vdd")):
         floor.row(kind, groups, body, left=1.0 + round((full - row_width(groups)) / 2, 2))
 
-    return floor.trunks(PORTS, order=TRUNKS, start=round(axis - 0.8 * TRUNKS.index("clk"), 2))
+    width, height = floor.trunks(PORTS, order=TRUNKS, start=round(axis - 0.8 * TRUNKS.index("clk"), 2))
+
+    # MATCHED TRUNKS
+    # A trunk ends at its last track, or at the top for a port. Each twin is drawn over the span of
+    # both, and vdd over that of vss, so that every trunk has the same neighbours as its twin and
+    # the strobe trunk has a supply on both sides over its whole length.
+    def span(net):
+        ys = [track[1] for track in floor.tracks if track[0] == net]
+        return min(ys) - 0.2, (height - 0.2 if net in PORTS else max(ys) + 0.2)
+
+    for left, right in list(LEFT.items()) + [("vdd", "vss")]:
+        low = min(span(left)[0], span(right)[0])
+        high = max(span(left)[1], span(right)[1])
+        for net in (left, right):
+            x = floor.trunk_x[net]
+            d.box("met3", x - 0.2, low, x + 0.2, high)
+    return width, height
 
 
 if __name__ == "__main__":

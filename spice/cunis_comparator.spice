@@ -1,7 +1,7 @@
 .subckt cunis_comparator vdd vss inp inn clk outp
 
 * TAIL
-xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; sets when the decision falls in the kickback, see below
+xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  ; sets when the decision falls in the kickback, see below
 
 * INPUT PAIR
 * Each side is eight separate fingers, 48 um2 in all, so that the kit's mismatch model draws one
@@ -9,9 +9,9 @@ xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * When the tail falls the pair's channel forms and takes some 80 fC from each gate. The reference
 * side (50 Ohm, 1 pF) dips and recovers within 0.2 ns, while the OTA output (2 Meg, 6.7 pF) keeps
 * its share. A decision taken during the dip favours inp and one taken after it favours inn. The
-* tail width places the decision where the two cancel at tt (4 um gave -3.1 mV, 2 um +2.9 mV).
-* The balance moves with the corner, to +4.2 mV at ss_hot and -5.0 mV at ff_cold. A longer, narrower
-* pair of the same area kicks back more, because its channel charge grows with L.
+* tail width places the decision where the two cancel at tt (2 um gave +2.2 mV, 3 um -1.0 mV).
+* The balance moves with the corner, to +4.4 mV at ss_hot and -4.4 mV at ff_cold on the extracted
+* cell. A longer, narrower pair of the same area kicks back more, because its channel charge grows with L.
 xn_in_p0 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_p1 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
 xn_in_p2 node_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; area for offset, lvt for a 0.6 V input
