@@ -6,7 +6,7 @@ xn_tail tail clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15 ad=0.812 as=0.
 * INPUT PAIR
 * Each side is eight separate fingers, 48 um2 in all, so that the kit's mismatch model draws one
 * sample a finger. The pair alone then gives about 1.0 mV of offset sigma.
-* When the tail falls the pair's channel forms and takes some 80 fC from each gate. The reference
+* When the tail falls the pair's channel forms and takes about 100 fC from each gate. The reference
 * side (50 Ohm, 1 pF) dips and recovers within 0.2 ns, while the OTA output (2 Meg, 6.7 pF) keeps
 * its share. A decision taken during the dip favours inp and one taken after it favours inn. The
 * tail width places the decision where the two cancel at tt (2 um gave +2.2 mV, 3 um -1.0 mV).
