@@ -7,7 +7,8 @@ SIM_OUT := build/sim
 
 all: build
 
-build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds
+build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds \
+  build/gds/cunis_comparator.gds
 
 build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	mkdir -p build/cosim
@@ -24,6 +25,10 @@ build/gds/cunis_scnet.gds: layout/cunis_scnet.py layout/draw.py
 build/gds/cunis_clockgen.gds: layout/cunis_clockgen.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON) layout/cunis_clockgen.py $@
+
+build/gds/cunis_comparator.gds: layout/cunis_comparator.py layout/draw.py
+	mkdir -p build/gds
+	$(PYTHON) layout/cunis_comparator.py $@
 
 # Verilator build for decks that restart the logic after a reset. The port headers are what
 # ngspice's vlnggen script would write.
@@ -47,10 +52,11 @@ FLOW_GDS := build/flow/results/sky130hd/cunis_cal/base/6_final.gds
 $(FLOW_GDS): rtl/cunis_cal.sv $(wildcard flow/*)
 	bash flow/run.sh
 
-plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds $(FLOW_GDS)
+plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds build/gds/cunis_comparator.gds $(FLOW_GDS)
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_scnet.gds doc/plots/scnet_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_clockgen.gds doc/plots/clockgen_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/cunis_comparator.gds doc/plots/comparator_layout.png
 	$(PYTHON) tools/plot_layout.py $(FLOW_GDS) doc/plots/cal_layout.png
 
 # DATASHEET
@@ -127,6 +133,7 @@ signoff: build
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff run signoff/scnet.toml -j $(JOBS)
 	signoff run signoff/clockgen.toml -j $(JOBS)
+	signoff run signoff/comparator.toml -j $(JOBS)
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 test: unit signoff
