@@ -64,7 +64,7 @@ plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockg
 # named in the datasheet as RUN_NAME.
 RUN ?= build/signoff/cunis
 RUN_NAME ?= $(RUN)
-RUN_LABEL = core and network extracted
+RUN_LABEL = analog blocks extracted
 
 datasheet:
 	$(PYTHON) tools/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --into doc/datasheet.md

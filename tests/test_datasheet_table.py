@@ -32,7 +32,7 @@ def test_typical_is_tt_alone(tmp_path):
 def test_table_names_the_run_for_a_missing_row(tmp_path):
     text = datasheet_table.table(datasheet_table.read_values(_write(tmp_path, HEADER + "dc_gain,tt,1.5,,schematic\n")), "ci-1")
     assert "not in ci-1" in text and "| 1.5000 (tt) | 1.5000 | 1.5000 (tt) |" in text
-    assert text.count("core and network extracted, clock generator and comparator schematic") == 1
+    assert text.count("analog blocks extracted, kit buffers from the kit's netlists") == 1
     assert text.startswith("Figures from the sign-off run ci-1.\n")
 
 

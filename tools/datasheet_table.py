@@ -30,7 +30,7 @@ ROWS = {
 
 
 # signoff's netlist labels, in the datasheet's words
-NETLISTS = {"schematic": "core and network extracted, clock generator and comparator schematic",
+NETLISTS = {"schematic": "analog blocks extracted, kit buffers from the kit's netlists",
             "configured": "every block it simulates extracted"}
 
 

@@ -84,9 +84,12 @@ flow. The sizes and plots are in the [datasheet](doc/datasheet.md#layout), and t
 
 | Block | Script | Configuration | Area |
 |---|---|---|---|
-| cunis_core | layout/cunis_core.py | signoff/core.toml | 74,208 um2 |
+| cunis_core | layout/cunis_core.py | signoff/core.toml | 17,787 um2 |
 | cunis_scnet | layout/cunis_scnet.py | signoff/scnet.toml | 15,310 um2 |
-| cunis_cal | flow/run.sh | signoff/cunis.toml (flow bench) | 68.8 um x 68.8 um die |
+| cunis_clockgen | layout/cunis_clockgen.py | signoff/clockgen.toml | 2,371 um2 |
+| cunis_comparator | layout/cunis_comparator.py | signoff/comparator.toml | 1,201 um2 |
+| cunis_cal | flow/run.sh | signoff/cunis.toml (flow bench) | 68.8 um x 68.8 um die, 4,733 um2 |
+| all blocks, not yet placed together | | | 41,402 um2 |
 
 ## Use
 

@@ -42,9 +42,10 @@ The table is written by `make datasheet` from the spec/values.csv of a whole
 `signoff run signoff/cunis.toml`, whose name it gives. Each figure is the least, the tt and the
 greatest value over the five corners of the sign-off table (tt at 1.8 V and 27 C, ss at 1.62 V and
 85 C or -40 C, ff at 1.98 V and -40 C, fs at 1.62 V and 85 C) or over the 20 mismatch samples at
-tt, with the corner or sample named. In every run cunis_core and cunis_scnet are simulated from
-their extracted layouts, and the clock generator and the comparator from their schematics with
-estimated wire loads. The trim rows simulate the extracted core alone. The model rows compare the
+tt, with the corner or sample named. In every run the four analog blocks (cunis_core,
+cunis_scnet, cunis_clockgen and cunis_comparator) are simulated from their extracted layouts, the
+kit's buffers from the kit's netlists, and the nets between blocks with estimated wire loads. The
+trim rows simulate the extracted core alone. The model rows compare the
 real-number model with these transistors at the same corner.
 
 <!-- BEGIN electrical -->
@@ -129,15 +130,27 @@ beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, 
 
 ## Layout
 
-| Block | Size | Source |
-|---|---|---|
-| cunis_core (bias, trim reference, OTA, trim DAC) | 74,208 um2 | layout/cunis_core.py, DRC clean, LVS matched and extracted by signoff/core.toml |
-| cunis_scnet (MIM array and switches) | 129.6 um x 118.2 um, 15,310 um2 | layout/cunis_scnet.py, DRC clean, LVS matched and extracted by signoff/scnet.toml |
-| cunis_cal | 68.8 um x 68.8 um die, 1652 um2 of cells (40% utilization) | flow/run.sh, stock OpenROAD flow for sky130hd, no routing DRC violation |
+| Block | Width x height | Area | Plan's budget | Source and checks |
+|---|---|---|---|---|
+| cunis_core (bias, trim reference, OTA, trim DAC) | 124.4 um x 143.0 um | 17,787 um2 | 25,000 um2 | layout/cunis_core.py, signoff/core.toml |
+| cunis_scnet (MIM array and switches) | 129.6 um x 118.2 um | 15,310 um2 | 15,000 um2 | layout/cunis_scnet.py, signoff/scnet.toml |
+| cunis_clockgen (non-overlapping phases) | 68.3 um x 34.7 um | 2,371 um2 | 1,500 um2 | layout/cunis_clockgen.py, signoff/clockgen.toml |
+| cunis_comparator (StrongARM and set-reset latch) | 22.9 um x 52.4 um | 1,201 um2 | 1,000 um2 | layout/cunis_comparator.py, signoff/comparator.toml |
+| cunis_cal (calibration logic) | 68.8 um x 68.8 um die | 4,733 um2 | 4,800 um2 | flow/run.sh, stock OpenROAD flow for sky130hd |
+| All blocks | | 41,402 um2 | 47,300 um2 | |
 
-All three come from the clean-clone CI of efdf9d0. The clock generator and the comparator are
-simulated from their schematics with estimated wire loads and are not drawn yet.
+The sizes are the drawn cells' boundaries (`make build`) and the flow's die. Each analog
+configuration runs KLayout's and Magic's DRC, LVS against the schematic and capacitance
+extraction, and ends SIGNOFF PASS in the run named in the README's results. The blocks are not yet
+placed together, so the whole is given as the sum of their areas, and the nets between blocks
+keep the wire-load estimates of spice/cunis_analog.spice (50 to 150 um of met1 and met2 each).
 
 ![Core layout](plots/core_layout.png)
 
 ![Network layout](plots/scnet_layout.png)
+
+![Clock generator layout](plots/clockgen_layout.png)
+
+![Comparator layout](plots/comparator_layout.png)
+
+![Calibration logic layout](plots/cal_layout.png)

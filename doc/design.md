@@ -136,6 +136,34 @@ falling to phi2 rising and phi2d falling to phi1 rising. Both are at least 0.5 n
 
 ![Clock generator layout](plots/clockgen_layout.png)
 
+### Comparator
+
+layout/cunis_comparator.py draws cunis_comparator as two halves mirrored about one vertical axis.
+The input pair (eight 12 um x 0.5 um lvt fingers a side) sits in one row with the lvt tail on the
+axis, the cross-coupled pairs, precharge devices and output inverters are mirrored twins in the
+rows above, and the set-reset latch sits beside them in the same rows. The strobe trunk runs on
+the axis between the supply trunks, and each twin pair of trunks and channel tracks is drawn over
+a common span, so the strobe and the supplies couple alike into both sides (within 0.01 fF on the
+inputs in the extraction). The cell is 22.9 um x 52.4 um (1,201 um2).
+
+`signoff run signoff/comparator.toml` ends SIGNOFF PASS: DRC and LVS are clean and the capacitance
+is extracted. Its row is the input offset over the 20 mismatch samples at tt, driven as in the
+channel (inp as the OTA output, 2 MOhm into 6.7 pF, inn as the reference, 50 Ohm into 1 pF), with
+mean +/- 3 sigma within +/-6.0 mV, the plan's 0.10 mV at the filter input times A(T) = 100 over
+1.67. The extracted cell read a mean of +0.39 mV and a sigma of 0.98 mV, so -2.56 to +3.33 mV
+(run cmp_final of 2cfdb33).
+
+Most of the offset's mean is kickback. When the tail falls, the pair's channel forms and takes
+about 100 fC from each gate. The reference side recovers within 0.2 ns and the OTA side keeps its
+share, so a decision taken during the reference's dip favours inp and one taken after it favours
+inn. The tail's width places the decision where the two cancel at tt. The balance moves with the
+corner, and the nominal offset of the extracted cell is +4.4 mV at ss_hot and -4.4 mV at ff_cold,
+which the row, judged on the mismatch run at tt, does not see. Referred to the filter input through
+A(T) of about 130 and the gain of 1.67, that is about 57 uV, and it shows in the channel's offset
+rows at those corners.
+
+![Comparator layout](plots/comparator_layout.png)
+
 ### Calibration logic
 
 flow/run.sh takes rtl/cunis_cal.sv through the stock OpenROAD flow (ORFS, platform sky130hd) to

@@ -76,6 +76,19 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   Half-size dummies of each type on sum, switched on the opposite edge, and gates of half the
   width bring fs_hot to 0.07 mV.
 
+- **Drawn comparator offset -1.8 mV mean, 2.0 mV sigma, over its +/-6 mV line.** Two causes. The
+  strobe trunk stood beside the mirror axis and coupled more into one side (+2.1 mV with the
+  inputs driven alike), and the pair's channel charge kicked back onto the OTA side, which keeps
+  it, while the reference side recovers (-5.5 mV on the schematic). The strobe now runs on the
+  axis between the supplies, twin trunks and tracks are drawn over a common span, the pair is
+  doubled to 48 um2 a side, and the lvt tail's width places the decision where the two parts of
+  the kickback cancel at tt. A narrower, longer pair of the same area kicked back more (21.7 mV of
+  droop against 12 mV), and charge-cancelling devices from the strobe onto both inputs arrived at
+  the wrong time.
+- **LVS short between outp and outn.** Twin nets were given one track height even where a net's
+  stubs lay on the other half. Twins now share a height only when each net's stubs lie on its
+  own trunk's side.
+
 ## Logic and co-simulation
 
 - **The co-simulation stopped on 'time reversal' at ff, 1.62 V, 85 C.** The Icarus shim flags a
