@@ -1,6 +1,6 @@
 import sys
 
-from draw import Drawing, Floor, dummy, group_width, stack
+from draw import Drawing, Floor, dummy, group_width, shared, stack
 
 # MIRROR
 # Every device on the left of a row has its twin on the right, drawn in reverse with these nets swapped.
@@ -26,15 +26,6 @@ def twin(group):
 def mirrored(left):
     """Left half from the edge to the axis, then the right half as its twin."""
     return left + [twin(group) for group in reversed(left)]
-
-
-def shared(source, units, w, l):
-    """Two fingers a unit around its own drain, sources shared: units is a list of (drain, gate)."""
-    columns, gates = [source], []
-    for drain, gate in units:
-        columns += [drain, source]
-        gates += [gate, gate]
-    return (w, l, columns, gates)
 
 
 def row_width(groups):

@@ -1,18 +1,9 @@
 import sys
 
-from draw import RING, TRACK, Drawing, Floor, dummy, mcon, resistor, ring, stack, via1, via2
+from draw import RING, TRACK, Drawing, Floor, dummy, mcon, resistor, ring, shared, stack, via1, via2
 
 
 # GROUPS
-
-def shared(source, units, w, l):
-    """Two fingers a unit around its own drain, sources shared: units is a list of (drain, gate)."""
-    columns, gates = [source], []
-    for drain, gate in units:
-        columns += [drain, source]
-        gates += [gate, gate]
-    return (w, l, columns, gates)
-
 
 def centroid(groups, rows, columns):
     """Units of each named group spread point-symmetrically over a rows x columns array."""

@@ -311,5 +311,14 @@ def stack(drain, gate, source, fingers, w, l):
     return (w, l, [source if column % 2 == 0 else drain for column in range(fingers + 1)], [gate] * fingers)
 
 
+def shared(source, units, w, l):
+    """Two fingers a unit around its own drain, sources shared: units is a list of (drain, gate)."""
+    columns, gates = [source], []
+    for drain, gate in units:
+        columns += [drain, source]
+        gates += [gate, gate]
+    return (w, l, columns, gates)
+
+
 def dummy(w, l, body):
     return (w, l, [body, body], [body])
