@@ -11,14 +11,15 @@ vstrobe strobe_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 4)
 xbuf_strobe strobe_drive 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * INPUTS
-* The input steps while the strobe is low: +100, -100, +30 and -30 uV in turn. Both inputs see the
-* same source, because the pair kicks back tens of millivolts at the strobe and unequal sources
-* turn that into an offset of more than 100 uV.
+* The input steps while the strobe is low: +10, -10, +2 and -2 mV in turn, beyond the drawn cell's
+* offset (0.4 mV at tt with both inputs on like sources, 1 mV sigma over the mismatch run), whose
+* own bench is comparator_offset.sp. Both inputs see the same source, because the pair kicks back
+* tens of millivolts at the strobe and unequal sources turn that into millivolts of offset.
 vref_source vref_drive 0 {level}
 rref vref_drive inn 50
 cref inn 0 1p
-vin_source in_drive 0 pwl(0 {level} 20n {level} 21n {level + 100u} 120n {level + 100u} 121n {level - 100u}
-+ 220n {level - 100u} 221n {level + 30u} 320n {level + 30u} 321n {level - 30u})
+vin_source in_drive 0 pwl(0 {level} 20n {level} 21n {level + 10m} 120n {level + 10m} 121n {level - 10m}
++ 220n {level - 10m} 221n {level + 2m} 320n {level + 2m} 321n {level - 2m})
 rin in_drive inp 50
 cin inp 0 1p
 
@@ -37,12 +38,12 @@ run
 let half = v(vdd)[0]/2
 
 * DECISIONS
-meas tran outp_plus_100u find v(outp) at=95n
-meas tran outp_minus_100u find v(outp) at=195n
-meas tran outp_plus_30u find v(outp) at=295n
-meas tran outp_minus_30u find v(outp) at=395n
+meas tran outp_plus_10m find v(outp) at=95n
+meas tran outp_minus_10m find v(outp) at=195n
+meas tran outp_plus_2m find v(outp) at=295n
+meas tran outp_minus_2m find v(outp) at=395n
 
-* DELAY AT 30 UV
+* DELAY AT 2 MV
 meas tran t_strobe when v(clk)=$&half rise=3
 meas tran t_decision when v(outp)=$&half rise=1 td=250n
 let delay = (t_decision - t_strobe)*1e9

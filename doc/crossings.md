@@ -44,5 +44,5 @@ Notes:
   0.47 mV.
 - The holding phase's margin is thinnest at sf_cold (60.5 degrees), where the PMOS cascodes are
   slow and the NMOS input pair fast. It is also the least margin of any run of the extracted core.
-- The comparator resolves +/-30 uV at every crossing. Its slowest decision (4.04 ns at sf_cold) is
+- The schematic comparator of that run resolves +/-30 uV at every crossing. Its slowest decision (4.04 ns at sf_cold) is
   far inside the 100 ns clock period.

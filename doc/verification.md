@@ -50,7 +50,7 @@ is named, and have not been rerun since, except where the row says so.
 | ota, corners | gain at vout = 1.2 V: 62.4 dB at ss_hot and 61.8 dB at fs_hot, below the plan's 66 dB; 67.1 dB at ss_cold and 69.3 dB at ff_cold (`--schematic`, this revision). dc_gain is still met at every corner |
 | switches, ss_cold | tie 229 Ohm (this revision); vref and sum gates 948 to 981 Ohm, vin and out gates 1267 Ohm at most over their ranges, out_rst 326 Ohm (first channel) |
 | clockgen | non-overlap 1.88 ns, phi2 46.6 ns wide, phi1d 1.47 ns after phi1, phi2 held at 1.5 mV during calibration, 12 uA |
-| comparator | +/-30 uV resolved in 1.11 ns, idle current 3.7 nA, kickback 12.5 mV on a 50 Ohm, 1 pF source |
+| comparator | +/-2 mV and +/-10 mV resolved, 1.57 ns at +2 mV, idle current 6.3 nA, kickback 14.4 mV on a 50 Ohm, 1 pF source (extracted comparator, run cmpbench_tt of this revision). The schematic comparator of the first channel resolved +/-30 uV in 1.11 ns; the drawn cell's offset is larger than that, and its own row is in signoff/comparator.toml |
 | cal_logic | 65.9 cycles to cal_done with release 10 ns after an edge and 65.1 with release 5 ns before one; code 22 restored 3.5 cycles after release (this revision) |
 
 ## Runs outside CI
