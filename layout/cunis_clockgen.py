@@ -108,16 +108,16 @@ def rows(floor):
         stack("set", "third", "vss", 1, 0.65, 0.15),
         inverter("n", "phi_pre", "set", 0.65),
         inverter("n", "phi", "phi_pre", 1.5),
-        stack("phib_pre", "vdd", "set", 1, 0.65, 0.15),
+        stack("phib_pre", "vdd", "set", 1, 0.42, 0.15),
         inverter("n", "phib", "phib_pre", 4),
-        inverter("n", "set_delay1", "set", 0.42, 1.1),
-        inverter("n", "set_delay2", "set_delay1", 0.42, 1.1),
+        inverter("n", "set_delay1", "set", 0.42, 0.5),
+        inverter("n", "set_delay2", "set_delay1", 0.42, 0.5),
         inverter("n", "phid_pre", "set_delay2", 0.65),
         inverter("n", "phid", "phid_pre", 1),
         stack("phidb_pre", "vdd", "set_delay2", 1, 0.65, 0.15),
         inverter("n", "phidb", "phidb_pre", 4),
-        inverter("n", "feedback_delay1", "other", 0.42, 1.25),
-        inverter("n", "feedback", "feedback_delay1", 0.42, 1.25),
+        inverter("n", "feedback_delay1", "other", 0.42, 0.55),
+        inverter("n", "feedback", "feedback_delay1", 0.42, 0.55),
     ], "vss")
     floor.row("pfet", [
         inverter("p", "clock", "source", 1.3),
@@ -126,16 +126,16 @@ def rows(floor):
         stack("set", "third", "nor_p2", 1, 2, 0.15),
         inverter("p", "phi_pre", "set", 1.3),
         inverter("p", "phi", "phi_pre", 3),
-        stack("phib_pre", "vss", "set", 1, 1.3, 0.15),
+        stack("phib_pre", "vss", "set", 1, 0.84, 0.15),
         inverter("p", "phib", "phib_pre", 8),
-        inverter("p", "set_delay1", "set", 0.84, 1.1),
-        inverter("p", "set_delay2", "set_delay1", 0.84, 1.1),
+        inverter("p", "set_delay1", "set", 0.84, 0.5),
+        inverter("p", "set_delay2", "set_delay1", 0.84, 0.5),
         inverter("p", "phid_pre", "set_delay2", 1.3),
         inverter("p", "phid", "phid_pre", 2),
         stack("phidb_pre", "vss", "set_delay2", 1, 1.3, 0.15),
         inverter("p", "phidb", "phidb_pre", 8),
-        inverter("p", "feedback_delay1", "other", 0.84, 1.25),
-        inverter("p", "feedback", "feedback_delay1", 0.84, 1.25),
+        inverter("p", "feedback_delay1", "other", 0.84, 0.55),
+        inverter("p", "feedback", "feedback_delay1", 0.84, 0.55),
     ], "vdd")
 
 
@@ -152,7 +152,7 @@ def half(d):
     wanted = {net: sorted(xs)[len(xs) // 2] for net, xs in spans.items() if len(xs) > 1 or net in ports}
     trunk_x, last = {}, 0.2
     for net in sorted(wanted, key=wanted.get):
-        trunk_x[net] = last = max(wanted[net], last + 0.8)
+        trunk_x[net] = last = round(max(wanted[net], last + 0.8), 2)
 
     floor = PackedFloor(d, trunk_x)
     rows(floor)

@@ -417,12 +417,11 @@ def main(argv=None):
         "vref_current_ua": blocks["vref_current"] * 1e6,
     })
     core = "extracted" if core_is_flat(Path(netlist).read_text()) else "schematic"
-    print(f"# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors' ({core} core,"
-          " schematic network, clock generator and comparator)")
+    blocks_note = f"{core} core, the other blocks as the configuration gives them"
+    print(f"# gain and offset_mv are the model's; channel_gain and channel_offset_mv are the transistors' ({blocks_note})")
     print(f"# the ota and trim figures are simulated on the {core} core and referred to the OTA input; the summing-node,"
-          f" swing and tie figures on the {core} core with the schematic network")
-    print(f"# the clock, charge, pin and kick figures are simulated on the channel in filter mode at code 32 ({core} core,"
-          " schematic network, clock generator and comparator)")
+          f" swing and tie figures on the {core} core with the network as the configuration gives it")
+    print(f"# the clock, charge, pin and kick figures are simulated on the channel in filter mode at code 32 ({blocks_note})")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (folder / "parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))

@@ -76,6 +76,17 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   Half-size dummies of each type on sum, switched on the opposite edge, and gates of half the
   width bring fs_hot to 0.07 mV.
 
+- **The drawn clock generator slowed the delayed phases (settling 46.8 ns at ss_cold).** The
+  wiring put about 10 fF on each delay node against the schematic's 2 fF estimate, which doubled
+  the bottom-plate delay and the non-overlap (phi2d 5.9 ns after phi2 at ss_cold against 2.6 ns)
+  and took 3.5 ns from the settling (clean-clone CI of 83b529f). The delay inverters are now
+  0.5 um and 0.55 um long instead of 1.1 um and 1.25 um, which gives the schematic's delays back.
+- **The drawn clock generator left 0.87 mV at ff_cold that calibration cannot see.** phib rose
+  59 ps before phi fell at ff_cold (4 ps on the schematic), so the charges of the sum-side gates
+  no longer cancelled, and offset_unseen read 0.67 mV against 0.45 mV (same CI run). A weaker phib
+  driver (8 um, 6 um and 5 um PMOS) moved the offset only from 0.80 to 0.70 and 0.58 mV. The
+  always-on pass gate of the phib path is now 0.42/0.84 um instead of 0.65/1.3 um, which brings
+  the skew to -24 ps and the offset to 0.13 mV at ff_cold.
 - **Drawn comparator offset -1.8 mV mean, 2.0 mV sigma, over its +/-6 mV line.** Two causes. The
   strobe trunk stood beside the mirror axis and coupled more into one side (+2.1 mV with the
   inputs driven alike), and the pair's channel charge kicked back onto the OTA side, which keeps
