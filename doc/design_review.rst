@@ -284,8 +284,9 @@ from the extracted core, with the run named.
        periods their readings need with a 20 ns step limit, and a shorter gain deck
        (52 minutes). Every change moved the offsets by less than 0.03 mV against runs at
        reltol 1e-5. The 25 offset runs alone still fill the cores for about 25 minutes.
-     - doc/verification.md (Run times): the clean-clone CI of e791a86 in 3097 s; ci_time stays in
-       signoff/pending
+     - doc/verification.md (Run times): the clean-clone CI of e791a86 in 3097 s; the CI of
+       d70ccd3, with the compact core and every analog block extracted, in 1688 s, which
+       closes ci_time
    * - R32
      - The core's floor plan is mostly empty: 173.6 um x 427.6 um for 3,267 um2 of
        diffusion (4.4%), with long met3 trunks on the folding nodes and sum.

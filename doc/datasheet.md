@@ -49,29 +49,29 @@ trim rows simulate the extracted core alone. The model rows compare the
 real-number model with these transistors at the same corner.
 
 <!-- BEGIN electrical -->
-Figures from the sign-off run clean-clone CI of efdf9d0.
+Figures from the sign-off run clean-clone CI of d70ccd3.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| DC gain, 0.7 to 1.1 V input | every corner | 1.4979 (ss_cold) | 1.4995 | 1.4998 (ff_cold) |  | core and network extracted, clock generator and comparator schematic |
-| Corner frequency, from the step response | every corner | 198.95 (ff_cold) | 199 | 199.22 (ss_cold) | kHz | core and network extracted, clock generator and comparator schematic |
-| Offset after calibration, at the input, magnitude | every corner | 0.069764 (tt) | 0.069764 | 0.21623 (ff_cold) | mV | core and network extracted, clock generator and comparator schematic |
-| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.00021504 (tt sample 17) |  | 0.41438 (tt sample 14) | mV | core and network extracted, clock generator and comparator schematic |
-| Offset after calibration, signed mean | tt, 20 mismatch samples | -0.10533 (tt, mean of 20 samples) |  | -0.10533 (tt, mean of 20 samples) | mV | core and network extracted, clock generator and comparator schematic |
-| Offset before calibration, magnitude | every corner | 0.0752 (tt) | 0.0752 | 0.21863 (ff_cold) | mV | core and network extracted, clock generator and comparator schematic |
-| Offset before calibration, sigma | tt, 20 mismatch samples | 2.3814 (tt, sigma of 20 samples) |  | 2.3814 (tt, sigma of 20 samples) | mV | core and network extracted, clock generator and comparator schematic |
-| Offset after a -40 to 85 C change with the code held | tt | 0.055183 (tt) | 0.055183 | 0.055183 (tt) | mV | core and network extracted, clock generator and comparator schematic |
-| Settling to 0.1% of the first phase step | ss corners | 37.415 (ss_hot) |  | 42.805 (ss_cold) | ns | core and network extracted, clock generator and comparator schematic |
-| Phase margin, integrating phase | every corner | 75.162 (ff_cold) | 78.449 | 84.786 (ss_hot) | deg | every block it simulates extracted |
-| Phase margin, holding phase | every corner | 64.085 (ff_cold) | 65.915 | 67.489 (ss_hot) | deg | every block it simulates extracted |
-| Reset release to cal_done | every corner | 65.904 (ff_cold) | 65.904 | 65.904 (ss_cold) | cycles | core and network extracted, clock generator and comparator schematic |
-| Trim range at the input, signed | every corner | 16.348 (ss_cold) | 16.492 | 16.612 (fs_hot) | mV | every block it simulates extracted |
-| Trim step change from -40 to 85 C | every corner | 1.2539 (ff_cold) | 1.2689 | 1.5518 (fs_hot) | % | every block it simulates extracted |
-| Trim step error, worst code transition | tt, 20 mismatch samples | 0.030963 (tt sample 6) |  | 0.26705 (tt sample 12) | steps | every block it simulates extracted |
-| Supply current, filter mode | tt | 336.77 (tt) | 336.77 | 336.77 (tt) | uA | core and network extracted, clock generator and comparator schematic |
-| Input noise, estimate from .noise | every corner | 55.722 (ss_cold) | 58.574 | 74.331 (ff_cold) | uV | every block it simulates extracted |
-| Model DC gain against the transistors' | every corner | 0.027778 (ss_hot) | 0.038768 | 0.071008 (ss_cold) | % | core and network extracted, clock generator and comparator schematic |
-| Model filter-mode offset at code 32 less the transistors' | every corner | -0.017855 (fs_hot) | -0.0077664 | -0.0056635 (ss_hot) | mV | core and network extracted, clock generator and comparator schematic |
+| DC gain, 0.7 to 1.1 V input | every corner | 1.4977 (ss_cold) | 1.4994 | 1.4999 (ff_cold) |  | analog blocks extracted, kit buffers from the kit's netlists |
+| Corner frequency, from the step response | every corner | 199.0 (tt) | 199.0 | 199.2 (ss_cold) | kHz | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset after calibration, at the input, magnitude | every corner | 0.13 (ff_cold) | 0.14 | 0.30 (fs_hot) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset after calibration, magnitude | tt, 20 mismatch samples | 0.05 (tt sample 16) |  | 0.54 (tt sample 6) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset after calibration, signed mean | tt, 20 mismatch samples | -0.056 (tt, mean of 20 samples) |  | -0.056 (tt, mean of 20 samples) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset before calibration, magnitude | every corner | 0.12 (ff_cold) | 0.14 | 0.30 (fs_hot) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset before calibration, sigma | tt, 20 mismatch samples | 3.97 (tt, sigma of 20 samples) |  | 3.97 (tt, sigma of 20 samples) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Offset after a -40 to 85 C change with the code held | tt | 0.16 (tt) | 0.16 | 0.16 (tt) | mV | analog blocks extracted, kit buffers from the kit's netlists |
+| Settling to 0.1% of the first phase step | ss corners | 37.7 (ss_hot) |  | 43.3 (ss_cold) | ns | analog blocks extracted, kit buffers from the kit's netlists |
+| Phase margin, integrating phase | every corner | 75.8 (ff_cold) | 79.0 | 85.4 (ss_hot) | deg | every block it simulates extracted |
+| Phase margin, holding phase | every corner | 65.1 (ff_cold) | 66.9 | 68.4 (ss_hot) | deg | every block it simulates extracted |
+| Reset release to cal_done | every corner | 65.9 (ff_cold) | 65.9 | 65.9 (ss_cold) | cycles | analog blocks extracted, kit buffers from the kit's netlists |
+| Trim range at the input, signed | every corner | 16.45 (tt) | 16.45 | 16.70 (ss_cold) | mV | every block it simulates extracted |
+| Trim step change from -40 to 85 C | every corner | 0.70 (fs_hot) | 0.93 | 1.03 (ff_cold) | % | every block it simulates extracted |
+| Trim step error, worst code transition | tt, 20 mismatch samples | 0.05 (tt sample 15) |  | 0.20 (tt sample 19) | steps | every block it simulates extracted |
+| Supply current, filter mode | tt | 343 (tt) | 343 | 343 (tt) | uA | analog blocks extracted, kit buffers from the kit's netlists |
+| Input noise, estimate from .noise | every corner | 55.7 (ss_cold) | 58.6 | 74.2 (ff_cold) | uV | every block it simulates extracted |
+| Model DC gain against the transistors' | every corner | 0.031 (ss_hot) | 0.036 | 0.083 (ss_cold) | % | every block it simulates extracted |
+| Model filter-mode offset at code 32 less the transistors' | every corner | -0.035 (tt) | -0.035 | 0.001 (ff_cold) | mV | every block it simulates extracted |
 <!-- END electrical -->
 
 ## Calibration
@@ -134,10 +134,10 @@ beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, 
 |---|---|---|---|---|
 | cunis_core (bias, trim reference, OTA, trim DAC) | 124.4 um x 143.0 um | 17,787 um2 | 25,000 um2 | layout/cunis_core.py, signoff/core.toml |
 | cunis_scnet (MIM array and switches) | 129.6 um x 118.2 um | 15,310 um2 | 15,000 um2 | layout/cunis_scnet.py, signoff/scnet.toml |
-| cunis_clockgen (non-overlapping phases) | 68.3 um x 34.7 um | 2,371 um2 | 1,500 um2 | layout/cunis_clockgen.py, signoff/clockgen.toml |
+| cunis_clockgen (non-overlapping phases) | 63.1 um x 34.7 um | 2,191 um2 | 1,500 um2 | layout/cunis_clockgen.py, signoff/clockgen.toml |
 | cunis_comparator (StrongARM and set-reset latch) | 22.9 um x 52.4 um | 1,201 um2 | 1,000 um2 | layout/cunis_comparator.py, signoff/comparator.toml |
 | cunis_cal (calibration logic) | 68.8 um x 68.8 um die | 4,733 um2 | 4,800 um2 | flow/run.sh, stock OpenROAD flow for sky130hd |
-| All blocks | | 41,402 um2 | 47,300 um2 | |
+| All blocks | | 41,221 um2 | 47,300 um2 | |
 
 The sizes are the drawn cells' boundaries (`make build`) and the flow's die. Each analog
 configuration runs KLayout's and Magic's DRC, LVS against the schematic and capacitance

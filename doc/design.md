@@ -45,10 +45,11 @@ square, so its gm per current tracks the OTA's while 40 um2 a side keeps the pai
 small against the step. Its gates sit at vref and vref - vref/30, taken from 30 equal
 res_high_po units. A mirror takes the difference of the two branches, gm times vref/30, into a
 47-unit diode under the DAC's cascode, which sets the unit gate vdac. The step at the OTA input is
-0.319 mV at tt (0.53 mV at the filter input) and changes by 1.25 to 1.55% between -40 and 85 C at
-every corner (trim bench, extracted core). The replica devices keep their drains above their gates
-at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V at ss, -40 C
-(ss_cold run), which is a conservative bound for saturation.
+0.318 mV at tt (0.53 mV at the filter input) and changes by 0.70 to 1.03% between -40 and 85 C at
+every corner, and it spreads by 8.0% sigma over the 20 mismatch samples at tt (clean-clone CI of
+d70ccd3, extracted core). The replica devices keep their drains above their gates by 0.50 V at the
+least (ss, 1.62 V, 85 C) and 0.90 V at the most (ff, 1.98 V, -40 C), which is a conservative bound
+for saturation.
 
 ## Layout
 
@@ -57,8 +58,9 @@ at both ends of the range: 0.87 V at ff, 85 C (ff_cold run, 1.98 V) and 0.54 V a
 layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes
 build/gds/cunis_core.gds). `signoff run signoff/core.toml` ends SIGNOFF PASS: KLayout's and
 Magic's DRC are clean, LVS matches the schematic, and the capacitance is extracted. Its rows run on
-the extracted core alone. The trim range reads 16.45 to 16.57 mV at tt, ss_hot and ff_cold, and
-the trim step spreads by 8.0% sigma over the 20 mismatch samples at tt, against 10%. The planted
+the extracted core alone. In the clean-clone CI of d70ccd3 the trim range reads 16.45 to 16.57 mV
+at tt, ss_hot and ff_cold, and the trim step spreads by 8.0% sigma over the 20 mismatch samples at
+tt, against 10%. The planted
 fault core_pair_gate (one unit of the input pair with its gate on vref) is caught by LVS. The cell
 is 124.4 um x 143.0 um (17,787 um2), 5.3 times its 3,378 um2 of diffusion.
 
@@ -122,17 +124,22 @@ With C3 drawn as three units the row reads 0.9998.
 
 layout/cunis_clockgen.py draws cunis_clockgen with the same primitives. One phase's half (clock
 inverter, NOR latch input, the phase and delayed-phase drivers and their complements, and the two
-long-channel inverters of the feedback delay) is drawn once and placed twice, so the latch and the
-delay chain are the same for both phases. The cross-links from each delayed phase into the other
-half's feedback delay run on met4 just under the phase pins, which leave on the top edge, the side
-that faces the network. Phase 1 takes vss on its third NOR input and phase 2 takes cal_en. The cell
-is 68.3 um x 34.7 um (2,371 um2).
+inverters of the feedback delay) is drawn once and placed twice, so the latch and the delay chain
+are the same for both phases. The cross-links from each delayed phase into the other half's
+feedback delay run on met4 just under the phase pins, which leave on the top edge, the side that
+faces the network. Phase 1 takes vss on its third NOR input and phase 2 takes cal_en. The cell is
+63.1 um x 34.7 um (2,191 um2).
+
+The drawn wiring puts about 10 fF on each delay node, five times the schematic's first estimate,
+so the delay inverters are 0.5 um and 0.55 um long, which keeps the bottom-plate delay and the
+non-overlap of the schematic. The always-on pass gate in the phib path is narrower than the
+inverter it stands for, so that phib still meets phi at the sum-side gates (doc/failures.md).
 
 `signoff run signoff/clockgen.toml` ends SIGNOFF PASS: DRC and LVS are clean and the capacitance
 is extracted. Its rows drive the extracted network and read the non-overlap at half supply, phi1d
-falling to phi2 rising and phi2d falling to phi1 rising. Both are at least 0.5 ns. In the run of
-5f85418 they read 2.62 ns and 2.58 ns at ff_cold, 3.90 ns and 3.85 ns at tt, and 5.76 ns and
-5.70 ns at ss_hot.
+falling to phi2 rising and phi2d falling to phi1 rising. Both are at least 0.5 ns. In the
+clean-clone CI of d70ccd3 they read 1.40 ns and 1.37 ns at ff_cold, 2.01 ns and 1.97 ns at tt,
+and 2.93 ns and 2.88 ns at ss_hot.
 
 ![Clock generator layout](plots/clockgen_layout.png)
 
@@ -150,14 +157,14 @@ inputs in the extraction). The cell is 22.9 um x 52.4 um (1,201 um2).
 is extracted. Its row is the input offset over the 20 mismatch samples at tt, driven as in the
 channel (inp as the OTA output, 2 MOhm into 6.7 pF, inn as the reference, 50 Ohm into 1 pF), with
 mean +/- 3 sigma within +/-6.0 mV, the plan's 0.10 mV at the filter input times A(T) = 100 over
-1.67. The extracted cell read a mean of +0.39 mV and a sigma of 0.98 mV, so -2.56 to +3.33 mV
-(run cmp_final of 2cfdb33).
+1.67. The extracted cell reads -2.56 to +3.33 mV (clean-clone CI of d70ccd3).
 
 Most of the offset's mean is kickback. When the tail falls, the pair's channel forms and takes
 about 100 fC from each gate. The reference side recovers within 0.2 ns and the OTA side keeps its
 share, so a decision taken during the reference's dip favours inp and one taken after it favours
 inn. The tail's width places the decision where the two cancel at tt. The balance moves with the
-corner, and the nominal offset of the extracted cell is +4.4 mV at ss_hot and -4.4 mV at ff_cold,
+corner, and the nominal offset of the extracted cell is +0.38 mV at tt, +4.41 mV at ss_hot and
+-4.38 mV at ff_cold (runs cmpc_tt, cmpc_ss and cmpc_ff of d70ccd3),
 which the row, judged on the mismatch run at tt, does not see. Referred to the filter input through
 A(T) of about 130 and the gain of 1.67, that is about 57 uV, and it shows in the channel's offset
 rows at those corners.

@@ -186,7 +186,8 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **The faster decks did not shorten CI.** One offset run fell from about 1260 to 431 s of CPU
   alone, but in the clean-clone CI of a20e74a, with eight runs at once, it took about 490 s, and
   the whole CI took 78 minutes against 57 for the previous landing. The drift run and the 20 trim
-  samples are started last and form a tail of about 20 minutes. ci_time stays in signoff/pending.
+  samples are started last and form a tail of about 20 minutes. ci_time stayed in signoff/pending
+  until the clean-clone CI of d70ccd3 took 28 minutes.
 - **The offset deck could not be made cheaper by its solver settings.** A charge tolerance of
   1e-13 cut the time points of an offset run by 2.4 times and moved the offsets by up to 0.8 mV,
   and 2e-14 moved them by 0.04 mV for a fifth fewer points. Device bypass saved a fifth of the

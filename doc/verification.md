@@ -158,7 +158,7 @@ and `make drift`. The locked rows keep their samples in CI.
 ## Run times
 
 CI runs `bash .ci/run` on a clean clone with an empty HOME and no standard input, on an 8-core
-machine. Its aim is 30 minutes, which it does not meet with the network extracted:
+machine. Its aim is 30 minutes, which the CI of d70ccd3, with every analog block extracted, met:
 
 | Commit | Date | Wall time | signoff/cunis.toml rows | Faults | signoff/core.toml |
 |---|---|---|---|---|---|
@@ -167,8 +167,18 @@ machine. Its aim is 30 minutes, which it does not meet with the network extracte
 | e791a86 | 2026-12-23 | 3097 s (52 min), beside other runs | 2665 s | 366 s | 25 s |
 | 7e74127 | 2026-12-23 | 1435 s (24 min), nothing else running | 1200 s | 177 s | |
 | efdf9d0 | 2026-12-23 | 4116 s (69 min), nothing else running | 3473 s | 526 s | 28 s, and 18 s for signoff/scnet.toml |
+| 83b529f | 2026-12-24 | 1531 s (26 min), nothing else running, ended SIGNOFF FAIL (settling, offset_unseen) | 1155 s | 215 s | |
+| d70ccd3 | 2026-12-24 | 1688 s (28 min), nothing else running | 1257 s | 270 s | 38 s, 23 s for scnet, 66 s for clockgen and 34 s for comparator |
 
-The first three were timed with other runs on the machine, so only the last two compare. From
+The CI of d70ccd3 took 10,071 s of user CPU (168 minutes) by /usr/bin/time and 1688 s of wall
+time, so a 2-core machine would need well over an hour. Its offset runs took 208 s each on average
+against 622 s in efdf9d0, with 22,949 time points at tt against about 25,500, and the decks'
+ngspice analysis time in the rows of signoff/cunis.toml summed to 8,464 s for the benches that
+print it (offset 5,206 s, channel 1,518 s, model 765 s, gain 393 s, settle 373 s, drift 209 s).
+Between the two runs the core was redrawn compact and the clock generator and the comparator
+became extracted. Why each point costs about half as much was not profiled.
+
+Of the earlier runs, the first three were timed with other runs on the machine, so only the later ones compare. From
 7e74127 to efdf9d0 the SC network became extracted (signoff/scnet.toml), and the CI time rose by
 2.9 times. Its ngspice analysis time, summed from every deck's rusage line in the rows of
 signoff/cunis.toml, is 24,963 s (416 CPU-minutes), and the whole `.ci/run` took 26,331 s of user
@@ -187,8 +197,8 @@ CPU (439 minutes) by /usr/bin/time. By bench, in seconds of analysis:
 An offset run at tt takes the same 25,500 time points with the schematic network and the drawn one
 (runs off_s12 and ext0_offset), but each point costs more with the network's extracted
 capacitance: 398 s against 494 s at tt, both with other runs on the machine, and 602 s in the CI
-with eight runs at once. The offset runs alone now fill the 8 cores for about 33 minutes. signoff/pending
-keeps ci_time open with both clean times.
+with eight runs at once. In efdf9d0 the offset runs alone filled the 8 cores for about 33 minutes,
+and ci_time stood in signoff/pending until the CI of d70ccd3 met the aim.
 
 An earlier whole `signoff run signoff/cunis.toml -j 6`, at the default tolerances and before the model, logic and flow benches were built, took 38 minutes of wall time
 and 223 CPU-minutes on an 8-core design machine, with two cores busy elsewhere.
