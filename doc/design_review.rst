@@ -300,7 +300,7 @@ from the extracted core, with the run named.
        run, and the range falls to 11.8 mV in the worst of 20 samples.
      - serious
      - Attempt 4: a full copy of the OTA front end spread the step by 8.8% on the schematic
-       but drew 520 uA at tt against 550 uA. Kept: the quarter copy's currents with a pair of
+       but drew 520 uA at tt against 550 uA (run main2_tt). Kept: the quarter copy's currents with a pair of
        four 5 um x 2 um fingers a side in ABBA order at the OTA finger's current per square,
        4.2% on the schematic and 8.0% on the extracted core (signoff/core.toml), with the
        drift row at 0.71 to 1.05% on the schematic.

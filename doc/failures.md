@@ -32,7 +32,7 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   side has an offset of roughly 4.5 mV sigma against the 30 mV between its gates (vref/30), and a
   1/2 copy still gave 12.9%. A full copy of the OTA front end (four such fingers a side) brought
   the spread to 8.8% on the schematic (run trim4_tt, 3/4 copy 10.3% in run trim3_tt) but drew
-  520 uA in the extracted channel at tt against 550 uA. The replica now keeps the quarter copy's
+  520 uA in the extracted channel at tt against 550 uA (run main2_tt). The replica now keeps the quarter copy's
   currents and has four fingers a side of 5 um x 2 um, each at the OTA finger's current per
   square, so gm per current still tracks the OTA's. On the schematic at tt the step spreads by
   4.2% sigma (run varb4_tt; one 10 um x 1 um finger a side gave 8.9%, run varb_tt), and the
