@@ -130,6 +130,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "Open items, signoff/pending:"
+	@cat signoff/pending
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff run signoff/scnet.toml -j $(JOBS)
 	signoff run signoff/clockgen.toml -j $(JOBS)

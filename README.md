@@ -74,7 +74,7 @@ signoff/comparator.toml. The planted faults are caught: dac_polarity (the DAC st
 wrong folding nodes) turns trim_range to -17.2 mV, c3_three_units (C3 drawn with three units)
 turns dc_gain to 0.9990, sar_sign (the search keeping a bit on the wrong comparator sign) fails
 1071 logic checks, and the layout slips of the core and the network are caught by LVS. What is
-not met yet is listed with its reason in signoff/pending, which every `signoff run` prints.
+not met yet is listed with its reason in signoff/pending, which `make test` prints first.
 
 ![Channel bench at tt](doc/plots/channel.png)
 
