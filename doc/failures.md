@@ -234,6 +234,11 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   the 0.1 mV row by 0.032 mV, because the charge that the opening gates leave on sum depends on
   the island's impedance during the edges, which the 100 Ohm ties of the clock deck do not carry.
 
+- **The comparator bench found no decision on the drawn cell.** Its steps of +/-100 and +/-30 uV
+  lay inside the extracted comparator's own offset (0.4 mV at tt with both inputs on like
+  sources), so outp never rose and the delay measure failed (run main4_tt). The steps are now
+  +/-10 and +/-2 mV, and the cell's offset has its own row in signoff/comparator.toml.
+
 ## Summing-node charge and the drawn network
 
 - **The 0.4 NMOS dummy cut centred the wrong figure.** The NMOS dummies on sum were cut to 2.4 um
