@@ -247,8 +247,8 @@ from the extracted core, with the run named.
        with the phi2 transient.
      - serious
      - Each reading is vout - vref less 1.5 (vin - vref), both at the pins and at the
-       end of the phi1 hold. The datasheet gives the vref current and what a source
-       impedance on vref adds (about 2.2 mV per kOhm).
+       end of the phi1 hold. The datasheet gives the vref current and the drive that
+       the offset figures hold for (R40).
      - rows offset, offset_mismatch, offset_unseen and drift; tests/test_measure.py
        (loaded vref pin, phi2 kick of either sign, missing vin); 0.379 mV read before
        and 0.325 mV after at ss_cold (run offset_ss_cold). offset_unseen at ff_cold
@@ -374,3 +374,9 @@ the extracted network unless the run is said to be schematic.
        the 6 um lvt NMOS alone), so the PMOS halves were narrowed to 8 um within the
        settling row. The clock generator's share is not cut here.
      - offset_mismatch and offset_centre; signoff/pending offset_unseen_samples
+   * - R40
+     - A stiff or decoupled vref lifts the calibrated offset past 1.5 mV at ff,
+       1.98 V, 85 C.
+     - serious
+     - The datasheet asks for 50 Ohm and no added capacitance.
+     - no row (every channel bench uses 50 Ohm)

@@ -5,8 +5,11 @@ filters the RSSI voltage of an optical receiver (0.7 to 1.1 V) with a gain of 1.
 0.9 V reference and a 200 kHz corner at a 10 MHz clock, and drives 0.6 to 1.2 V into 1 pF. At
 every reset release a successive-approximation search trims the OTA offset through a 6-bit
 current DAC at the folding nodes, so that the offset referred to the input stays within the
-specification's 1.5 mV. The DAC's unit current comes from a replica of the OTA's input pair, so
-a code found at one temperature still holds at the other end of the range.
+specification's 1.5 mV, with vref driven through 50 Ohm and no capacitance added at the pin. A
+stiffer reference raises that offset, and at ff, 1.98 V, 85 C it then fails the limit in a
+mismatch sample (the [datasheet](doc/datasheet.md#pins) gives the drive of vref and clk). The
+DAC's unit current comes from a replica of the OTA's input pair, so a code found at one
+temperature still holds at the other end of the range.
 
 ```
                  +------------------------------- cunis_analog ------------------------------+
@@ -31,7 +34,8 @@ ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). All four analog blocks (c
 cunis_scnet, cunis_clockgen and cunis_comparator) were simulated from their extracted layouts
 (Magic, capacitance only), so every row ran on extracted netlists. The kit's buffers come from
 the kit's netlists, and the nets between blocks keep wire-load estimates, because the blocks are
-not yet placed together. The worst corner or sample is named, and the
+not yet placed together. Every channel bench drives vref from 0.9 V through 50 Ohm and clk at
+10 MHz with a 50 % duty cycle. The worst corner or sample is named, and the
 [datasheet](doc/datasheet.md) gives the least, typical and greatest value of each row.
 
 | Row | Limit | Worst | Where | Status |

@@ -292,6 +292,21 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   schematic with estimated loads, and the offset after calibration -0.54 mV at ff_cold (run
   ext0_offset, core and network extracted). Sum carries 125 fF of wiring in the drawn network
   against the 9 fF estimated, 50 fF of it to out and 22 fF to vref through the tie.
+- **The offset after calibration holds for the benches' vref source only.** The filter-mode charge
+  that the search cannot see divides between the network and the reference while the top-plate
+  gates open, so it depends on the impedance at the vref pin during the edges. Every channel bench
+  drives vref through 50 Ohm with nothing added at the pin, and the sum dummies were sized and
+  every offset row judged with that source. A stiff reference, or 1 pF at the pin, raises the
+  offset after calibration, and at ff, 1.98 V, 85 C, which no corner of the sign-off table covers,
+  it fails the 1.5 mV limit in a mismatch sample. The datasheet had said only that a source
+  impedance adds about 2.2 mV per kOhm (run offset_tt_rref1k, tt, only the core extracted, before
+  the network was drawn and its sum dummies resized), which points a user to exactly that stiff
+  source. That figure is withdrawn, and the datasheet's vref pin now asks for 50 Ohm with no
+  capacitance added and states the failing case. The circuit is unchanged.
+- **The datasheet gave no clock duty cycle.** The integrating phase is the low half of clk less the
+  clock generator's delays, and at ss_cold the first phase after a full-scale step takes 43.3 ns to
+  settle (clean-clone CI of d70ccd3), so a low half shorter than the benches' 50 ns comes off that
+  margin. The clk pin row now gives 50 % (clk low for 50 ns).
 
 ## Model
 
