@@ -171,6 +171,8 @@ machine. Its aim is 30 minutes, which the CI of d70ccd3, with every analog block
 | d70ccd3 | 2026-12-24 | 1688 s (28 min), nothing else running | 1257 s | 270 s | 38 s, 23 s for scnet, 66 s for clockgen and 34 s for comparator |
 | ce2698f | 2026-12-24 | 1451 s (24 min), nothing else running, 8,874 s of user CPU; documents only on top of d70ccd3, with the same figures | 1097 s | 174 s | |
 | 27625ed | 2026-12-24 | 1314 s (22 min), nothing else running, 7,692 s of user CPU; documents and the Makefile's print of signoff/pending only | | | |
+| ed35c41 | 2026-12-24 | 1735 s (29 min), nothing else running, 10,223 s of user CPU; one failure note and a run time on top of 27625ed | | | |
+| dbf71aa | 2026-12-24 | 1802 s (30 min), nothing else running, 10,510 s of user CPU; documents only, with the same figures as d70ccd3 | 1328 s | 298 s | 31 s |
 
 The CI of d70ccd3 took 10,071 s of user CPU (168 minutes) by /usr/bin/time and 1688 s of wall
 time, so a 2-core machine would need well over an hour. Its offset runs took 208 s each on average
