@@ -375,8 +375,8 @@ the extracted network unless the run is said to be schematic.
        settling row. The clock generator's share is not cut here.
      - offset_mismatch and offset_centre; signoff/pending offset_unseen_samples
    * - R40
-     - A stiff or decoupled vref lifts the calibrated offset past 1.5 mV at ff,
-       1.98 V, 85 C.
+     - A stiff or decoupled vref lifts the calibrated offset of a mismatch sample past
+       1.5 mV at ff, 1.98 V, 85 C.
      - serious
-     - The datasheet asks for 50 Ohm and no added capacitance.
-     - no row (every channel bench uses 50 Ohm)
+     - The datasheet asks for 50 Ohm, no added capacitance.
+     - no row, listed in signoff/pending as vref_stiff_source

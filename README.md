@@ -34,8 +34,7 @@ ff_cold (1.98 V, -40 C) and fs_hot (fs, 1.62 V, 85 C). All four analog blocks (c
 cunis_scnet, cunis_clockgen and cunis_comparator) were simulated from their extracted layouts
 (Magic, capacitance only), so every row ran on extracted netlists. The kit's buffers come from
 the kit's netlists, and the nets between blocks keep wire-load estimates, because the blocks are
-not yet placed together. Every channel bench drives vref from 0.9 V through 50 Ohm and clk at
-10 MHz with a 50 % duty cycle. The worst corner or sample is named, and the
+not yet placed together. The worst corner or sample is named, and the
 [datasheet](doc/datasheet.md) gives the least, typical and greatest value of each row.
 
 | Row | Limit | Worst | Where | Status |

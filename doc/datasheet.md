@@ -27,7 +27,7 @@ z = C2/(C2 + C3) = 15/17. C1, C2 and C3 are 3, 15 and 2 units of 0.333 pF (cap_m
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vin | input | 0.7 to 1.1 V from the RSSI stage (modelled as 1 kOhm with 2 pF) |
-| vref | input | 0.9 V reference. Drive vref through 50 Ohm with no capacitance added at the pin, as every channel bench of the sign-off does. A stiffer source, such as an ideal source or 1 pF at the pin, raises the offset after calibration, and at ff, 1.98 V, 85 C it then fails the 1.5 mV limit in a mismatch sample. No source impedance above 50 Ohm has been run on this revision. The trim reference sinks 2.6 to 3.6 uA (3.0 uA at tt). In filter mode the switched charge of C1 and C3 adds a mean current that follows vin - vref, so over the input range the pin both sinks and sources. |
+| vref | input | 0.9 V reference. Drive vref through 50 Ohm with no capacitance added at the pin, as every channel bench of the sign-off does. A stiffer source, such as an ideal source or 1 pF at the pin, raises the offset after calibration, and at ff, 1.98 V, 85 C it then fails the 1.5 mV limit in a mismatch sample. No source impedance above 50 Ohm has been run on this revision. The trim reference sinks 2.61 uA (ss_hot) to 3.58 uA (ff_cold), 3.02 uA at tt (model bench's block deck with vref held at 0.9 V, `signoff sim` of dbf71aa at each corner, analog blocks extracted). In filter mode the switched charge of C1 and C3 adds a mean current that follows vin - vref, so over the input range the pin both sinks and sources. |
 | ibias | input | 10 uA into the IP |
 | clk | input | 10 MHz at 50 % duty cycle (clk low for 50 ns), phi1 while high and phi2 while low. Every bench that drives clk runs it at 50 %. The integrating phase is the low half less the clock generator's delays, so a shorter low half comes off the settling time at the slow corners, where the first phase after a full-scale step takes 43.3 ns to settle to 0.1% (ss_cold, clean-clone CI of d70ccd3, analog blocks extracted). |
 | rst_n | input | reset, active low, asynchronous assertion; calibration starts at release |
@@ -43,8 +43,7 @@ The table is written by `make datasheet` from the spec/values.csv of a whole
 `signoff run signoff/cunis.toml`, whose name it gives. Each figure is the least, the tt and the
 greatest value over the five corners of the sign-off table (tt at 1.8 V and 27 C, ss at 1.62 V and
 85 C or -40 C, ff at 1.98 V and -40 C, fs at 1.62 V and 85 C) or over the 20 mismatch samples at
-tt, with the corner or sample named. The channel benches drive vref and clk as the pin table
-gives. In every run the four analog blocks (cunis_core,
+tt, with the corner or sample named. In every run the four analog blocks (cunis_core,
 cunis_scnet, cunis_clockgen and cunis_comparator) are simulated from their extracted layouts, the
 kit's buffers from the kit's netlists, and the nets between blocks with estimated wire loads. The
 trim rows simulate the extracted core alone. The model rows compare the

@@ -305,8 +305,8 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
   capacitance added and states the failing case. The circuit is unchanged.
 - **The datasheet gave no clock duty cycle.** The integrating phase is the low half of clk less the
   clock generator's delays, and at ss_cold the first phase after a full-scale step takes 43.3 ns to
-  settle (clean-clone CI of d70ccd3), so a low half shorter than the benches' 50 ns comes off that
-  margin. The clk pin row now gives 50 % (clk low for 50 ns).
+  settle (clean-clone CI of d70ccd3, analog blocks extracted), so a low half shorter than the
+  benches' 50 ns comes off that margin. The clk pin row now gives 50 % (clk low for 50 ns).
 
 ## Model
 
