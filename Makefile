@@ -129,6 +129,10 @@ sweeps: drift mismatch crossings records
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The kit's rule licon.15 (npc round poly licons), which the sign-off's DRC does not report.
+licon15: build
+	$(PYTHON) tools/licon15.py build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds build/gds/cunis_comparator.gds
+
 signoff: build
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
@@ -138,7 +142,7 @@ signoff: build
 	signoff run signoff/comparator.toml -j $(JOBS)
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
-test: unit signoff
+test: unit licon15 signoff
 
 clean:
 	rm -rf build

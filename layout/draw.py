@@ -105,7 +105,7 @@ def finger_row(d, x0, y0, kind, w, l, sd_nets, gate_nets):
         d.centred("mcon", centre, head + 0.165, 0.17, 0.17)
         d.centred("met1", centre, head + 0.165, 0.23, 0.29)
         stubs.append((centre, head + 0.165, net, "up"))
-    d.box("npc", x0, head + 0.065, x0 + width, head + 0.265 + 0.1)
+    d.box("npc", x0, head - 0.02, x0 + width, head + 0.365)     # 0.1 um round each gate licon (licon.15), 0.2 um off the gate
     return stubs, width, head + 0.33
 
 

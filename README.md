@@ -105,7 +105,7 @@ flow. The sizes and plots are in the [datasheet](doc/datasheet.md#layout), and t
 | Command | What it does |
 |---|---|
 | `make build` | compiles the calibration logic for co-simulation (Icarus and Verilator) and draws every analog block into build/gds |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ (the CI's test command) |
+| `make test` | runs the unit tests and tools/licon15.py on every drawn block, then `signoff run` on every configuration in signoff/ (the CI's test command) |
 | `make sim` | runs the channel bench at typical into build/sim and plots it there |
 | `make plots` | writes the layout plot of every block under doc/plots, running the OpenROAD flow first if build/flow holds no layout |
 | `make datasheet RUN=... RUN_NAME=...` | writes the electrical table of doc/datasheet.md and its curves from a whole sign-off run (default build/signoff/cunis) |
@@ -140,7 +140,8 @@ ngspice run), the klayout Python module, the sky130A PDK under `$PDK_ROOT`, Open
 under `$FLOW_HOME` for the logic's layout, and `signoff`, the sign-off command installed on the
 design machines. `signoff` runs every bench at the corners of the locked table and holds each
 figure to its row, and for the drawn blocks also runs DRC, LVS and extraction. Only a run that
-ends in SIGNOFF PASS is signed off. .ci/run installs the packages and runs `make test`.
+ends in SIGNOFF PASS is signed off. Its DRC does not report the kit's rule licon.15 (npc 0.1 um
+round every poly licon), which tools/licon15.py checks in `make test` (signoff/pending). .ci/run installs the packages and runs `make test`.
 
 ## Documents
 

@@ -142,7 +142,9 @@ beyond it (model record records_tt). Below -16.3 mV the search ends at code 63, 
 
 The sizes are the drawn cells' boundaries (`make build`) and the flow's die. Each analog
 configuration runs KLayout's and Magic's DRC, LVS against the schematic and capacitance
-extraction, and ends SIGNOFF PASS in the run named in the README's results. The blocks are not yet
+extraction, and ends SIGNOFF PASS in the run named in the README's results. That DRC does not
+report the kit's rule licon.15 (npc 0.1 um round every poly licon), which tools/licon15.py finds
+met on every drawn block in `make test`. The blocks are not yet
 placed together, so the whole is given as the sum of their areas, and the nets between blocks
 keep the wire-load estimates of spice/cunis_analog.spice (50 to 150 um of met1 and met2 each).
 

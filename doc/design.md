@@ -53,6 +53,11 @@ for saturation.
 
 ## Layout
 
+npc runs at least 0.1 um past every poly licon (the kit's rule licon.15): past the gate contacts,
+which sit on poly heads above the fingers with their npc 0.2 um clear of the gate, and past the
+resistors' contact slots. The sign-off's DRC does not report licon.15, so
+tools/licon15.py checks it on each drawn block in `make test` (signoff/pending).
+
 ### Core
 
 layout/cunis_core.py draws cunis_core with klayout.db (`make build` writes

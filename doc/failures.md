@@ -99,6 +99,10 @@ check, which come from the extracted core (mismatch run at tt, sample 3).
 - **LVS short between outp and outn.** Twin nets were given one track height even where a net's
   stubs lay on the other half. Twins now share a height only when each net's stubs lie on its
   own trunk's side.
+- **npc ran 0.015 um below the gate licons of every drawn block (kit rule licon.15, 0.1 um).**
+  The npc of each poly head began 0.065 um above the head's foot, and the sign-off's DRC does not
+  report licon.15 (signoff/pending). npc now starts 0.1 um below the licons, still 0.2 um
+  above the gate, and tools/licon15.py checks the rule on each drawn block in `make test`.
 
 ## Logic and co-simulation
 

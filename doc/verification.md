@@ -32,6 +32,16 @@ The drift bench prints a bench diode's voltage in each transient (0.726 V at -40
 85 C), which shows that the temperature change took effect, and fails unless cal_done is low at
 the second reset release and the restored code is on the trim pins at the end.
 
+tools/licon15.py checks the kit's rule licon.15, npc 0.1 um or more round every poly licon, on each
+drawn block in `make test`, because the sign-off's DRC does not report it (signoff/pending). Its
+tests (tests/test_licon15.py) draw a poly licon with npc exactly 0.1 um round it, which must pass,
+with 0.095 or 0.05 um on one side, which must fail at that side, and with no npc, which must fail; a
+licon on diffusion needs no npc, and a missing or garbled GDS and a cell with no poly licon fail. On
+the layouts of 2cd2cb1 it reported 314, 85, 64 and 46 short enclosures in cunis_core, cunis_scnet,
+cunis_clockgen and cunis_comparator, the counts that the kit's sky130A.lydrc gives with its FEOL
+rules switched on (run by hand on a copy outside the project). That deck gives no licon.15 item on
+the present layouts; its items under other rules (licon.7, licon.12, m3.3ab) are the same on both.
+
 One more planted case runs with the unit tests rather than in signoff. tests/test_logic_synchroniser.py
 applies tests/faults/sync_one_stage.patch (a reset synchroniser whose first stage samples rst_n on
 the clock edge instead of clearing as rst_n falls) to a copy and runs the logic bench on it. The
