@@ -7,8 +7,9 @@ SIM_OUT := build/sim
 
 all: build
 
-build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds \
-  build/gds/cunis_comparator.gds
+ANALOG_GDS := build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds build/gds/cunis_comparator.gds
+
+build: build/cosim/cunis_cal.vvp build/cosim/cunis_cal.so $(ANALOG_GDS)
 
 build/cosim/cunis_cal.vvp: rtl/cunis_cal_cosim.sv rtl/cunis_cal.sv
 	mkdir -p build/cosim
@@ -52,7 +53,7 @@ FLOW_GDS := build/flow/results/sky130hd/cunis_cal/base/6_final.gds
 $(FLOW_GDS): rtl/cunis_cal.sv $(wildcard flow/*)
 	bash flow/run.sh
 
-plots: build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds build/gds/cunis_comparator.gds $(FLOW_GDS)
+plots: $(ANALOG_GDS) $(FLOW_GDS)
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_core.gds doc/plots/core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_scnet.gds doc/plots/scnet_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/cunis_clockgen.gds doc/plots/clockgen_layout.png
@@ -131,7 +132,7 @@ unit:
 
 # The kit's rule licon.15 (npc round poly licons), which the sign-off's DRC does not report.
 licon15: build
-	$(PYTHON) tools/licon15.py build/gds/cunis_core.gds build/gds/cunis_scnet.gds build/gds/cunis_clockgen.gds build/gds/cunis_comparator.gds
+	$(PYTHON) tools/licon15.py $(ANALOG_GDS)
 
 signoff: build
 	@echo "Open items, signoff/pending:"

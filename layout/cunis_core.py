@@ -1,6 +1,6 @@
 import sys
 
-from draw import RING, TRACK, Drawing, Floor, dummy, mcon, resistor, ring, shared, stack, via1, via2
+from draw import RING, TRACK, Drawing, Floor, dummy, gate_npc, mcon, resistor, ring, shared, stack, via1, via2
 
 
 # GROUPS
@@ -116,7 +116,7 @@ def unit_array(grid, w=0.5, l=20):
                 d.box("nsdm", start - 0.125, y0 - 0.125, start + side + 0.125, y0 + top + 0.125)
                 sheet = start + 0.29
                 d.box("poly", sheet, y0 - 0.13, sheet + l, head + 0.33)
-                d.box("npc", sheet, head - 0.02, sheet + l, head + 0.365)     # 0.1 um round the gate licons (licon.15)
+                gate_npc(d, sheet, sheet + l, head)
                 for index in range(4):
                     x = sheet + 2.5 + index * (l - 5) / 3
                     d.centred("licon", x, head + 0.165, 0.17, 0.17)

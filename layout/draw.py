@@ -68,6 +68,12 @@ def mcon(d, x, y):
     d.centred("li", x, y, 0.17, 0.35)
 
 
+def gate_npc(d, x1, x2, head):
+    """npc over gate licons centred 0.165 um above head, the foot of their poly heads, and 0.22 um
+    above the gate: 0.1 um past the licons (licon.15) and 0.2 um clear of the gate (npc.4, 0.09 um)."""
+    d.box("npc", x1, head - 0.02, x2, head + 0.365)
+
+
 # FINGER ROW
 # A row of gate fingers on one diffusion. sd_nets has one net a diffusion column, gate_nets one a
 # finger. Source and drain stubs go down on met1, gate stubs go up.
@@ -105,7 +111,7 @@ def finger_row(d, x0, y0, kind, w, l, sd_nets, gate_nets):
         d.centred("mcon", centre, head + 0.165, 0.17, 0.17)
         d.centred("met1", centre, head + 0.165, 0.23, 0.29)
         stubs.append((centre, head + 0.165, net, "up"))
-    d.box("npc", x0, head - 0.02, x0 + width, head + 0.365)     # 0.1 um round each gate licon (licon.15), 0.2 um off the gate
+    gate_npc(d, x0, x0 + width, head)
     return stubs, width, head + 0.33
 
 

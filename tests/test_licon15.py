@@ -42,7 +42,7 @@ def test_short_top_is_found_at_the_top(tmp_path):
     assert found[0].y == pytest.approx(1.11, abs=0.01)
 
 
-def test_half_the_enclosure_fails(tmp_path):
+def test_each_short_side_counts(tmp_path):
     # npc 0.015 um below the licon and 0.115 um above it
     assert len(licon15.violations(cell(tmp_path / "a.gds", (0.2, 0.015, 0.2, 0.115)))[1]) == 1
     assert len(licon15.violations(cell(tmp_path / "b.gds", (0.05, 0.05, 0.05, 0.05)))[1]) == 4

@@ -61,7 +61,7 @@ def main(paths):
             print(f"FAIL {name}/licon.15: {len(found)} places with less than {ENCLOSURE_UM} um of npc round a poly licon, at {places}{more}")
             failed = True
         else:
-            print(f"PASS {name}/licon.15: npc 0.1 um or more round every poly licon")
+            print(f"PASS {name}/licon.15: npc {ENCLOSURE_UM} um or more round every poly licon")
     return 1 if failed else 0
 
 

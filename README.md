@@ -141,7 +141,8 @@ under `$FLOW_HOME` for the logic's layout, and `signoff`, the sign-off command i
 design machines. `signoff` runs every bench at the corners of the locked table and holds each
 figure to its row, and for the drawn blocks also runs DRC, LVS and extraction. Only a run that
 ends in SIGNOFF PASS is signed off. Its DRC does not report the kit's rule licon.15 (npc 0.1 um
-round every poly licon), which tools/licon15.py checks in `make test` (signoff/pending). .ci/run installs the packages and runs `make test`.
+round every poly licon), which tools/licon15.py checks in `make test` (signoff/pending). .ci/run
+installs the packages and runs `make test`.
 
 ## Documents
 

@@ -55,8 +55,8 @@ for saturation.
 
 npc runs at least 0.1 um past every poly licon (the kit's rule licon.15): past the gate contacts,
 which sit on poly heads above the fingers with their npc 0.2 um clear of the gate, and past the
-resistors' contact slots. The sign-off's DRC does not report licon.15, so
-tools/licon15.py checks it on each drawn block in `make test` (signoff/pending).
+resistors' contact slots. layout/draw.py's gate_npc draws it for every gate contact, and
+tools/licon15.py checks it on each drawn block (doc/verification.md).
 
 ### Core
 
