@@ -185,6 +185,7 @@ machine. Its aim is 30 minutes, which the CI of d70ccd3, with every analog block
 | dbf71aa | 2026-12-24 | 1802 s (30 min), nothing else running, 10,510 s of user CPU; documents only, with the same figures as d70ccd3 | 1328 s | 298 s | 31 s |
 | 2cd2cb1 | 2026-12-24 | 1755 s (29 min), nothing else running, 9,675 s of user CPU; documents and signoff/pending only | | | |
 | 7fe2468 | 2026-12-25 | 1143 s (19 min), nothing else running, 6,755 s of user CPU; npc round the gate licons and tools/licon15.py, with a datasheet table equal to that of d70ccd3 | 841 s | 153 s | 28 s |
+| eddb6da | 2026-12-25 | 1178 s (20 min), nothing else running, 6,943 s of user CPU; the npc of 7fe2468 drawn by one primitive, the same GDS, with a datasheet table equal to that of d70ccd3 | 866 s | 168 s | 28 s |
 
 The CI of d70ccd3 took 10,071 s of user CPU (168 minutes) by /usr/bin/time and 1688 s of wall
 time, so a 2-core machine would need well over an hour. Its offset runs took 208 s each on average
